@@ -8,8 +8,8 @@ PYTHON ?= python3
 CELLS := zapcap_opamp zapcap_capacitor_array zapcap_pseudoresistor zapcap_switch zapcap_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim channel plots
-all: netlists cosim
+.PHONY: all netlists cosim layout channel plots
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,19 @@ xschem/zapcap_bias.sch: xschem/zapcap_bias.py
 
 xschem/zapcap_opamp.sch: xschem/zapcap_opamp.py
 	$(PYTHON) $< > $@
+
+# Drawn core
+# Each script places the kit's device generators and writes build/layout/CELL.gds.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := build/layout/zapcap_opamp.gds build/layout/zapcap_capacitor_array.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 < /dev/null
+	@test -f build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 # Sequencer for d_cosim
 # vlnggen names its library after a .v source and finds none among .sv files, so it
@@ -66,6 +79,27 @@ signoff: all
 # Whole channel at typical, and the datasheet's figures
 channel: all
 	signoff sim signoff/zapcap.toml channel --corner tt_27C_1v80
+
+# Each block's shortest bench once at every crossing outside the three corners (outside CI)
+CROSSINGS := ss_85C_1v62 ff_m20C_1v98 ff_85C_1v62 sf_27C_1v80 fs_27C_1v80 tt_27C_1v80_rchigh \
+	tt_27C_1v80_rclow ss_m20C_1v62_rclow ff_85C_1v98_rchigh
+CROSSING_BENCHES := pseudoresistor switch array bias startup opamp ac noise stability supply wake channel
+
+.PHONY: crossings
+crossings: all $(CROSSINGS:%=build/crossings/%.txt)
+	@cat $(CROSSINGS:%=build/crossings/%.txt)
+
+# signoff sim exits non-zero on a missed row, which is a result here; a bench that printed
+# no figures is the failure.
+build/crossings/%.txt:
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		at=""; [ $$bench = channel ] && at="--at release_phase=-90"; \
+		signoff sim signoff/crossings/zapcap_crossings.toml $$bench --corner $* --out build/crossings/$* $$at \
+			> build/crossings/$*.$$bench.log 2>&1; \
+		grep -q "^$$bench $*" build/crossings/$*.$$bench.log || { tail -5 build/crossings/$*.$$bench.log; exit 1; }; \
+		grep -h "^row\|^$$bench " build/crossings/$*.$$bench.log; done > $@.part
+	@mv $@.part $@
 
 plots: all
 	@for bench in ac stability wake channel; do \

@@ -1,29 +1,39 @@
 ZAPCAP capacitor array: unit capacitances and the gain ratio
 
-* Two copies of the array, each with one lead and one feedback end driven, and XP, XN at VREF
+* Four copies of the array, each with one plate net driven and XP and XN held. The charge
+* is read where it lands, in XP or XN, so that the bottom plates' own wiring to the
+* substrate and to each other stays out of the ratio.
 vinp1 inp1 0 dc {vref} ac 1
-vinn1 inn1 0 dc {vref}
 vxp1 xp1 0 dc {vref}
 vxn1 xn1 0 dc {vref}
-vref1 vref1 0 dc {vref}
-vout1 out1 0 dc {vref} ac 1
-xarray1 inp1 inn1 xp1 xn1 vref1 out1 0 zapcap_capacitor_array
+xarray1 inp1 q1 xp1 xn1 q1 q1 0 zapcap_capacitor_array
+vq1 q1 0 dc {vref}
 
-vinp2 inp2 0 dc {vref}
-vinn2 inn2 0 dc {vref} ac 1
+vref2 ref2 0 dc {vref} ac 1
 vxp2 xp2 0 dc {vref}
 vxn2 xn2 0 dc {vref}
-vref2 vref2 0 dc {vref} ac 1
-vout2 out2 0 dc {vref}
-xarray2 inp2 inn2 xp2 xn2 vref2 out2 0 zapcap_capacitor_array
+xarray2 q2 q2 xp2 xn2 ref2 q2 0 zapcap_capacitor_array
+vq2 q2 0 dc {vref}
+
+vinn3 inn3 0 dc {vref} ac 1
+vxp3 xp3 0 dc {vref}
+vxn3 xn3 0 dc {vref}
+xarray3 q3 inn3 xp3 xn3 q3 q3 0 zapcap_capacitor_array
+vq3 q3 0 dc {vref}
+
+vout4 out4 0 dc {vref} ac 1
+vxp4 xp4 0 dc {vref}
+vxn4 xn4 0 dc {vref}
+xarray4 q4 q4 xp4 xn4 q4 out4 0 zapcap_capacitor_array
+vq4 q4 0 dc {vref}
 
 .control
 ac lin 1 100 100
-let omega = 2 * 3.14159265 * 100
-let cin_plus_pf = abs(i(vinp1)) / omega * 1e12
-let cf_minus_pf = abs(i(vout1)) / omega * 1e12
-let cin_minus_pf = abs(i(vinn2)) / omega * 1e12
-let cf_plus_pf = abs(i(vref2)) / omega * 1e12
+let omega = 2 * pi * 100
+let cin_plus_pf = abs(i(vxp1)) / omega * 1e12
+let cf_plus_pf = abs(i(vxp2)) / omega * 1e12
+let cin_minus_pf = abs(i(vxn3)) / omega * 1e12
+let cf_minus_pf = abs(i(vxn4)) / omega * 1e12
 let ratio_plus = cin_plus_pf / cf_plus_pf
 let ratio_minus = cin_minus_pf / cf_minus_pf
 let ratio_db = 20 * log10(ratio_minus)

@@ -1,4 +1,4 @@
-* ZAPCAP channel: whole circuit with the sequencer, a 100 Hz tone behind electrode offset and 50 Hz common mode
+* ZAPCAP channel: whole circuit with the sequencer, a 75 Hz tone behind electrode offset and 50 Hz common mode
 
 .include $ROOT/netlist/zapcap_analog.spice
 .include $ROOT/netlist/zapcap_channel.spice
@@ -23,14 +23,16 @@ vclock CLK 0 pulse(0 {vdd} 7u 20n 20n 15.24u 30.5176u)
 ven EN 0 pwl(0 0 100u 0 100.02u {vdd})
 
 * Leads: offset, 50 Hz common mode and the 2 mVpp differential tone in series
+* The tone sits at 75 Hz, off the mains harmonics, so that common mode rectified on XP or XN
+* lands in bins of its own (50, 100 and 150 Hz) and never reads as gain.
 voffset_p offset_p 0 0.3
 vcommon_p common_p offset_p sin(0 0.1 50 0 0 {cm_phase})
-vtone_p inp_source common_p sin(0 0.5m 100)
+vtone_p inp_source common_p sin(0 0.5m 75)
 rinp inp_source INP 10k
 cinp inp_source INP 10n
 voffset_n offset_n 0 -0.3
 vcommon_n common_n offset_n sin(0 0.1 50 0 0 {cm_phase})
-vtone_n inn_source common_n sin(0 -0.5m 100)
+vtone_n inn_source common_n sin(0 -0.5m 75)
 rinn inn_source INN 10k
 cinn inn_source INN 10n
 
@@ -40,31 +42,39 @@ cload OUT VSS 2p
 .save v(OUT) v(VREF) v(inp_source) v(inn_source) v(READY) v(VDDD)
 
 .control
-tran 2u 22m 0 5u
+tran 2u 42m 0 5u
 wrdata channel.txt v(OUT)-v(VREF) v(inp_source)-v(inn_source) v(READY)
 let half_supply = mean(v(VDDD)) / 2
 meas tran ready_time when v(READY)=$&half_supply rise=1
 let ready_ms = 1000 * ready_time
 echo "ready_ms = $&ready_ms"
 
-* Tone gain over exactly 2 periods of 100 Hz and 1 of 50 Hz, after READY
+* Tone gain over exactly 3 periods of 75 Hz and 2 of 50 Hz, after READY
 * The window opens at 2 ms, so a READY later than that leaves the gain unprinted.
 if ready_time < 2m
   linearize v(OUT) v(VREF) v(inp_source) v(inn_source)
 
-  * Samples 1000 to 10999 of the 2 us grid are 2 ms to 22 ms, end excluded.
-  let sample_time = time[1000,10999]
-  let output = v(OUT)[1000,10999] - v(VREF)[1000,10999]
-  let input = v(inp_source)[1000,10999] - v(inn_source)[1000,10999]
+  * Samples 1000 to 20999 of the 2 us grid are 2 ms to 42 ms, end excluded.
+  let sample_time = time[1000,20999]
+  let output = v(OUT)[1000,20999] - v(VREF)[1000,20999]
+  let input = v(inp_source)[1000,20999] - v(inn_source)[1000,20999]
   let output = output - mean(output)
   let input = input - mean(input)
-  let phase = 2 * pi * 100 * sample_time
+  let phase = 2 * pi * 75 * sample_time
   let output_amplitude = 2 * sqrt(mean(output * cos(phase))^2 + mean(output * sin(phase))^2)
   let input_amplitude = 2 * sqrt(mean(input * cos(phase))^2 + mean(input * sin(phase))^2)
   let gain_db = 20 * log10(output_amplitude / input_amplitude)
-  let window_ms = 1000 * (sample_time[9999] - sample_time[0])
+  let window_ms = 1000 * (sample_time[19999] - sample_time[0])
   echo "window_ms = $&window_ms"
   echo "gain_db = $&gain_db"
+
+  * Common mode that reached OUT, at the mains frequency and its second harmonic
+  let phase = 2 * pi * 50 * sample_time
+  let mains_out_mv = 2e3 * sqrt(mean(output * cos(phase))^2 + mean(output * sin(phase))^2)
+  let phase = 2 * pi * 100 * sample_time
+  let mains_second_out_mv = 2e3 * sqrt(mean(output * cos(phase))^2 + mean(output * sin(phase))^2)
+  echo "mains_out_mv = $&mains_out_mv"
+  echo "mains_second_out_mv = $&mains_second_out_mv"
 end
 .endc
 

@@ -28,6 +28,12 @@ cinn inn_source INN 10n
 * Sampling load
 cload OUT VSS 2p
 
+* A copy of the array, INP driven and XP held, gives Cin+ for the junction estimate. Its
+* source stays at zero during .noise.
+vcin_inp cin_inp 0 dc {vref} ac 0
+vcin_ref cin_ref 0 dc {vref}
+xcin_array cin_inp cin_ref cin_ref cin_ref cin_ref cin_ref 0 zapcap_capacitor_array
+
 .control
 * KLU breaks .noise, so the sparse solver is kept here.
 noise v(OUT) vinp dec 50 0.5 500
@@ -44,11 +50,15 @@ set input_noise = "$&input_uvrms"
 op
 let g_xp = @m.xdut.xchannel.xswitch.xmsp.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xchannel.xresistor_plus.xm1.msky130_fd_pr__pfet_01v8[gbd]
 let g_xn = @m.xdut.xchannel.xswitch.xmsm.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xchannel.xresistor_minus.xm1.msky130_fd_pr__pfet_01v8[gbd]
-let cin = 100 * @c.xdut.xchannel.xarray.xc_r01_c01.c1[capacitance]
-echo "cin $&cin" > junctions.txt
-echo "g_xp $&g_xp" >> junctions.txt
+echo "g_xp $&g_xp" > junctions.txt
 echo "g_xn $&g_xn" >> junctions.txt
 echo "input_uvrms $input_noise" >> junctions.txt
+
+alter vcin_inp ac = 1
+alter vinp ac = 0
+ac lin 1 100 100
+let cin = abs(i(vcin_inp)) / (2 * pi * 100)
+echo "cin $&cin" >> junctions.txt
 .endc
 
 .end

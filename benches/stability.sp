@@ -8,9 +8,8 @@ xopamp VDDA VSS XP XN_GATE OUT IBIAS PD PD_B zapcap_opamp
 xresistor_plus XP VREF zapcap_pseudoresistor
 xresistor_minus XN OUT zapcap_pseudoresistor
 xswitch XP XN OUT VREF SETTLE_B PARK PARK_B VDDA VSS zapcap_switch
-cwire_xp XP VSS 15f
-cwire_xn XN VSS 15f
-cwire_xp_xn XP XN 1f
+cwire_xp XP VSS 3f
+cwire_xn XN VSS 3f
 cwire_out OUT VSS 25f
 cwire_vref VREF VSS 30f
 cwire_inp INP VSS 10f

@@ -9,11 +9,10 @@ xresistor_minus XN OUT zapcap_pseudoresistor
 xswitch XP XN OUT VREF SETTLE_B PARK PARK_B VDDA VSS zapcap_switch
 
 * Estimated wire loads
-* XP and XN run 150 um of met2 from the array centre to the pair as mirror images,
-* about 0.1 fF/um to substrate, and must stay equal, so both carry the same load.
-cwire_xp XP VSS 15f
-cwire_xn XN VSS 15f
-cwire_xp_xn XP XN 1f
+* The drawn array holds XP and XN up to its edge and the drawn op-amp its own wiring. What
+* is left is the 30 um of met2 between the array's edge and the pair, about 0.1 fF/um.
+cwire_xp XP VSS 3f
+cwire_xn XN VSS 3f
 cwire_out OUT VSS 25f
 cwire_vref VREF VSS 30f
 cwire_inp INP VSS 10f
