@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 CELLS := zapcap_opamp zapcap_capacitor_array zapcap_pseudoresistor zapcap_switch zapcap_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -105,3 +106,6 @@ plots: all
 	@for bench in ac stability wake channel; do \
 		signoff sim signoff/zapcap.toml $$bench --corner tt_27C_1v80 > /dev/null || exit 1; done
 	$(PYTHON) scripts/plot_datasheet.py
+	$(PYTHON_EXE) scripts/plot_layout.py zapcap_opamp build/layout/zapcap_opamp.gds doc/figures/layout_opamp.png
+	$(PYTHON_EXE) scripts/plot_layout.py zapcap_capacitor_array build/layout/zapcap_capacitor_array.gds \
+		doc/figures/layout_array.png

@@ -188,7 +188,53 @@ centre inside a fence of 12 dummies. Top plates face XP and XN. Instances are na
 and column (C_R01_C01) so that the layout can follow the schematic. The drawn array must
 keep the extracted capacitances of XP and XN, with their wires to the op-amp, within 20 fF
 of each other: 100 fF of imbalance alone would bring CMRR down to about 52 dB while gain and
-noise hardly move. That is why the cmrr bench will run on the extracted array and op-amp.
+noise hardly move. That is why the cmrr bench runs on the extracted array and op-amp.
+
+At 85 C the drains on XP and XN rectify the 50 Hz common mode once the switches open: with
+the release at a trough the tone gain falls to 32.5 dB at ff and 5.4 mV of 50 Hz reaches OUT
+(run R2 in the README). This is open; the failure log and the three attempt records have the
+details.
+
+Layout
+------
+
+The op-amp and the array are drawn by ``layout/zapcap_opamp.tcl`` and
+``layout/zapcap_capacitor_array.tcl``, which place the kit's own device generators in Magic
+and wire them. Both pass the kit's DRC in KLayout and Magic and match their schematics in
+LVS, and every channel bench simulates their Magic extractions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (mm2)
+     - Own row (run R2)
+   * - zapcap_opamp
+     - 161.1 x 73.4
+     - 0.0118
+     - open-loop gain at 1 kHz 44.0 to 44.7 dB (42 to 48)
+   * - zapcap_capacitor_array
+     - 364.0 x 253.8
+     - 0.0924
+     - XP/XN imbalance 0.18 fF (at most 20)
+
+The op-amp's Miller capacitor, 7 x 2 units of 20 x 20 um, fills the bottom of the cell, with
+the two 150 um nulling resistors along its top edge. The input pair is a common centroid
+(ABBA over BAAB) with a dummy at every row end, and the mirror, second stage and bias units
+sit in rows to its right. Extraction adds 0.53 pF between OUT and NZ, mostly fringe of the
+kit's capacitor cells, which lowers the open-loop gain at 1 kHz by about 0.4 dB.
+
+In the array XP and XN run on two metal5 tracks a row, down four metal4 spines beside the
+centre line, to two pins at the bottom edge that face the op-amp. The XN wiring is the XP
+wiring mirrored, so the extracted totals agree within 0.2 fF. The tracks pass over the other
+net's top plates, which puts 0.84 pF between XP and XN, the same for both. The kit's
+extraction also counts 18.8 fF a unit from the top plate's metal4 to its own bottom plate,
+which raises Cin and Cf alike by 4.7 % and leaves the ratio at 50.02.
+
+.. image:: figures/layout_opamp.png
+
+.. image:: figures/layout_array.png
 
 Noise
 -----

@@ -82,3 +82,119 @@ The status column says what the named run shows today.
        array gets its own row on the extracted XP/XN imbalance (20 fF at most).
      - extracted ``cmrr`` and the array's imbalance row, with the layout
      - Not built yet: no layout exists. Listed as array-imbalance and cmrr-extracted.
+
+Review of the first circuit
+---------------------------
+
+The channel at first-cut transistors was read as netlists, benches and waveforms, run from a
+clean clone, and run at nine crossings outside the three corners. Its findings, and what the
+named runs show now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run that covers it
+     - Status
+   * - C1
+     - At 85 C the p+ drains on XP and XN (S+, S- and the first pseudo-resistor device) are
+       forward-biased by the common mode and the output swing against wells on VREF and OUT,
+       and rectify it. Tone gain with the release at a trough: 33.21 dB at ff_85C_1v98.
+     - blocks function at 85 C
+     - Three attempts (Function at every release phase, attempts 1 to 3). The one that met the
+       row, a thick-oxide pseudo-resistor with well buffers for the switches, was reviewed as a
+       changed plan (V1 to V5) and not kept, because it loses the DC point of XP at -20 C and,
+       by V1, the output offset.
+     - ``function_release``: channel at every corner with the release at -90, -45 and 0 deg
+     - Open. 32.49 dB at ff_85C_1v98, -90 deg in R2; 33.86 dB or more at tt and ss. Listed.
+   * - C2
+     - The pseudo-resistor rows fail at every 85 C crossing, ss at 1.62 V included, and the
+       pending list named ff alone.
+     - record
+     - Pending list corrected; attempts 2 and 3 recorded (Pseudo-resistor, attempts 2 and 3).
+     - ``pseudoresistor`` at the crossings (Crossings)
+     - Open. 0.27 Tohm at every 85 C corner and crossing in R2 and X1. Listed.
+   * - C3
+     - The pseudo-resistor bench divided by a current difference of exactly zero at ff, -20 C,
+       1.98 V, which voided the run.
+     - check that can't run
+     - Zero-bias resistance from an AC run at the operating point, which is defined everywhere.
+     - ``pseudoresistor`` at ff -20 C 1.98 V (Crossings)
+     - Fixed. Runs at every corner and crossing in X1.
+   * - C4
+     - The high-pass figures at tt and ss are gmin's, and the results table printed them as the
+       channel's corner.
+     - record
+     - The README's table says so beside them.
+     - ``ac`` with gmin ten times lower (``gmin_shift_pct``)
+     - Fixed in the README. The corner moves 52 to 90 % with gmin at tt and ss.
+   * - C5
+     - The 100 Hz tone is the second harmonic of the mains, so rectified common mode read as gain.
+     - measurement
+     - Tone at 75 Hz over a 40 ms window (3 and 2 whole periods), with the 50 and 100 Hz content at
+       OUT printed beside the gain (``mains_out_mv``, ``mains_second_out_mv``).
+     - ``channel``
+     - Fixed. 0.55 mV at 50 Hz on OUT at tt, 5 to 6 mV at ff with the release at a trough.
+
+Review of the changed plan
+--------------------------
+
+The change tried for C1 (pfet_g5v0d10v5 pseudo-resistor, and S+ and S- in n-wells driven by
+five-transistor followers of XP and XN) was read before it was built by one reviewer who had
+only the specification and the changed plan. The reviewer worked the cases by hand and with
+small decks of its own. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Test or run that covers it
+     - Status
+   * - V1
+     - The buffer's offset drives a junction current into XP or XN that only the exponential,
+       saturating pseudo-resistor returns. At tt 27 C, +/-1 mV of buffer offset puts OUT +40 and
+       -33 mV from VREF; at ff 85 C, +/-0.5 mV gives +79 and -88 mV. A 3 mV systematic offset moves
+       XP by 81 mV at ff.
+     - blocks offset
+     - Keep DC off the wells (AC-coupled bootstrap), or put the wells back on VREF and OUT and shrink
+       the junctions instead; check the operating point over mismatch at tt and ff.
+     - ``ac`` at ss_m20C_1v62 on the built variant (XP at 0.34 V, upper corner 323 Hz)
+     - Change not kept (Function at every release phase, attempt 2).
+   * - V2
+     - The pseudo-resistor's resistance at tt and ss is gmin's (553 against 1312 Tohm at tt, 998
+       against 9849 at ss, for gmin 1e-15 and 1e-16), and operating points on XP and XN there are
+       unreliable.
+     - removes margin
+     - Hold the gmin rule at ff 85 C only and say that the other corners are gmin-bound.
+     - ``gmin_shift`` (held at ff only), README note of C4
+     - Taken as it stands; the same holds for the committed design.
+   * - V3
+     - ngspice's .noise carries almost none of the pseudo-resistor's 4kT/R (0.007 of it at ff 85 C),
+       and gmin's conductance is silent. By hand the two resistors add about 0.5 uVrms.
+     - minor
+     - Carry the whole small-signal conductance of each pseudo-resistor in the labelled estimate
+       and in the model.
+     - ``noise`` bench estimate
+     - Open. The estimate still covers the junctions only; listed for the model's noise term.
+   * - V4
+     - The pseudo-resistor's own XP and XN junctions stay on VREF and OUT and still rectify, so the
+       change leaves 0.15 dB of loss against a 0.1 dB budget.
+     - removes margin
+     - Budget 0.2 dB, or bring these junctions under the bootstrap.
+     - ``function_release``
+     - Change not kept.
+   * - V5
+     - In power-down the floating well is pulled to VDDA (1.978 V at ff 85 C) by the mirror's
+       leakage, not a junction drop below VREF as the plan said.
+     - minor
+     - Correct the text.
+     - none
+     - Change not kept.

@@ -15,6 +15,40 @@ would leak to the substrate through the well junction. The high-pass corner at f
 1.06 Hz (stretch row), the junction noise estimate at ff is 2.8 uVrms, and gain and
 noise still hold there. The row stays open.
 
+Common mode rectified on XP and XN at 85 C (open)
+--------------------------------------------------
+After the release the op-amp inputs follow the 200 mVpp common mode, so the p+ drains on XP and
+XN swing up to 200 mV forward against their wells on VREF and OUT. At 85 C they rectify it: XP
+walks, 5.4 mV of 50 Hz and 4.4 mV of 100 Hz reach OUT, and the tone gain read 32.5 dB at
+ff_85C_1v98 with the release at a trough (run R2). The pseudo-resistor's drain is the larger
+term and the switches' second. A thick-oxide pseudo-resistor with well buffers for the switches
+met the row but lost the DC point of XP at -20 C, and was not kept (Function at every release
+phase, attempts 1 to 3). The row stays open.
+
+Tone at twice the mains frequency
+---------------------------------
+The channel bench's 100 Hz tone shared its DFT bin with the second harmonic of the rectified
+common mode, so rectification read as gain. The tone is at 75 Hz now, over a 40 ms window that
+holds whole periods of both, and the bench prints the 50 and 100 Hz content of OUT beside it.
+
+Pseudo-resistor bench divided by zero
+-------------------------------------
+At ff, -20 C and 1.98 V the low-gmin repeat took the difference of two DC currents 2 mV apart,
+which came out exactly zero, and the run was void. The zero-bias resistance now comes from an
+AC run at the operating point.
+
+Array ratio read the bottom plates' wiring
+------------------------------------------
+On the extracted array the ratio bench read 49.03 and 49.49 against 49.9, because it took Cin
+and Cf from the driving sources, whose currents include the bottom plates' wiring to the
+substrate and to each other. It now reads the charge where it lands, in XP or XN (50.02).
+
+Miller-capacitor fault no longer reached the simulation
+-------------------------------------------------------
+Once the op-amp was simulated from its extraction, the planted fault, a patch to the schematic
+generator alone, changed nothing that was simulated and went uncaught. The patch now moves the
+capacitor's via stack in the layout script as well.
+
 Bias start-up dead after a supply ramp
 --------------------------------------
 The first start-up sensed a PMOS copy of the core current on a node reset by EN_B, with

@@ -25,52 +25,63 @@ times it.
 
 ## Results
 
-All figures come from the run named in the last column. R1 is
-`signoff run signoff/zapcap.toml` on 2026-12-25 at commit d92f249, on schematics with
-estimated wire loads (no layout is drawn yet). Corners: tt_27C_1v80, ss_m20C_1v62 (ss,
--20 C, 1.62 V) and ff_85C_1v98 (ff, 85 C, 1.98 V). Mismatch rows take 30 fixed-seed samples
-at tt_27C_1v80.
+All figures come from run R2: `signoff run` of each configuration in `signoff/` on
+2026-12-25 at commit 64007ee. The op-amp and the capacitor array are simulated from their
+Magic extractions (drawn core). The pseudo-resistors, switches, bias and switch drivers are
+still schematics with junction areas and estimated wire loads, so signoff labels every channel
+figure "on the schematic". Corners: tt_27C_1v80, ss_m20C_1v62 (ss, -20 C, 1.62 V, res and cap
+high) and ff_85C_1v98 (ff, 85 C, 1.98 V, res and cap low). Mismatch rows take 30 fixed-seed
+samples at tt_27C_1v80.
 
-| Row | Limit | tt | ss | ff | Status | Run |
+| Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Midband gain at 100 Hz (dB) | 33.5 to 34.5 | 33.870 | 33.868 | 33.869 | met on the schematic, extracted core still to come | R1 |
-| Input noise 0.5 to 500 Hz, .noise (uVrms) | at most 8 | 3.61 | 3.51 | 3.79 | met on the schematic, extracted core still to come | R1 |
-| Junction noise estimate on XP and XN (uVrms) | none, printed beside .noise | 0.12 | 0.04 | 2.75 | estimate; 4.69 with .noise at ff | R1 |
-| CMRR at 50 Hz, worst of 30 (dB) | at least 60 | 74.2 | | | met | R1 |
-| Output offset, worst of 30 (mV) | -8 to 8 | -1.48 | | | met | R1 |
-| Active VDDA current (uA) | at most 24 | 7.09 | | | met | R1 |
-| Power-down VDDA current (nA) | at most 100 | 0.013 | 0.0001 | 2.51 | met | R1 |
-| Enable to ready (ms) | at most 2 | 1.630 | 1.630 | 1.630 | met | R1 |
-| OUT from VREF for 1 ms after ready (mV) | at most 5 | 0.09 | 0.02 | 0.22 | met | R1 |
-| OUT from VREF while disabled (mV) | at most 5 | 0.00005 | 0.000001 | 0.0099 | met | R1 |
-| Upper -3 dB corner (Hz) | at least 500 | 3451 | 2542 | 4681 | met | R1 |
-| Whole channel with the sequencer, tone gain (dB) | 33.5 to 34.5 | 33.871 | 33.867 | 33.864 | met (function_typical and function) | R1 |
-| Amplifier-mode phase margin (deg) | at least 45 | 92.5 | 92.4 | 92.5 | met | R1 |
-| Fast-settle phase margin (deg) | at least 45 | 78.2 | 81.6 | 74.2 | met | R1 |
-| Bias start-up (us) | at most 100 | 0.23 | 0.27 | 0.20 | met | R1 |
-| High-pass corner (Hz, stretch) | at most 1 | 0.0027 | 0.00035 | 1.056 | missed at ff (stretch) | R1 |
-| Model agreement, THD, sequencer bench, reset test, flow | | | | | not built yet | |
+| Midband gain at 100 Hz (dB) | 33.5 to 34.5 | 33.861 | 33.859 | 33.859 | extracted core | met |
+| Input noise 0.5 to 500 Hz, .noise (uVrms) | at most 8 | 3.78 | 3.66 | 4.00 | extracted core | met |
+| CMRR at 50 Hz, worst of 30 (dB) | at least 60 | 69.8 | | | extracted core | met |
+| Output offset, worst of 30 (mV) | -8 to 8 | -2.07 | | | extracted core | met |
+| Active VDDA current (uA) | at most 24 | 7.09 | | | extracted core | met |
+| Power-down VDDA current (nA) | at most 100 | 0.013 | 0.0001 | 2.51 | extracted core | met |
+| Enable to ready (ms) | at most 2 | 1.630 | 1.630 | 1.630 | extracted core, sequencer | met |
+| OUT from VREF for 1 ms after ready (mV) | at most 5 | 0.08 | 0.02 | 0.21 | extracted core, sequencer | met |
+| OUT from VREF while disabled (mV) | at most 5 | 0.00005 | 0.000001 | 0.0099 | extracted core, sequencer | met |
+| Upper -3 dB corner (Hz) | at least 500 | 3146 | 2341 | 4216 | extracted core | met |
+| Whole channel, tone gain, release at a crest (dB) | 33.5 to 34.5 | 33.864 | 33.865 | 33.807 | extracted core, sequencer | met (function_typical and function) |
+| Amplifier-mode phase margin (deg) | at least 45 | 91.3 | 91.3 | 91.2 | extracted core | met |
+| Fast-settle phase margin (deg) | at least 45 | 76.6 | 80.1 | 72.6 | extracted core | met |
+| Bias start-up (us) | at most 100 | 0.23 | 0.28 | 0.20 | schematic | met |
+| High-pass corner (Hz, stretch) | at most 1 | 0.0026 | 0.00034 | 1.001 | extracted core | missed at ff (stretch); the tt and ss figures are ngspice's gmin, not the devices' (the corner moves 52 to 90 % with gmin there) |
+| Model agreement, THD, sequencer bench, reset test, flow | | | | | | not built yet |
 
-The project's own rows, from the design review, in the same run:
+The project's own rows, from the design reviews, in the same run:
 
-| Row | Limit | Worst | Where | Status | Run |
-|---|---|---|---|---|---|
-| DC gain from VREF and offset to OUT, every sample | 0.95 to 1.05 | 1.0004 | tt, 30 samples | met | R1 |
-| High-pass corner move, gmin 1e-15 to 1e-16 (%) | at most 5 | 0.046 | ff | met | R1 |
-| Tone gain, release at a common-mode trough (dB) | 33.5 to 34.5 | 33.862 | ss | met | R1 |
-| Op-amp gain at VREF -/+ 180 mV against mid-rail (dB) | at least -6 | -0.54 | ss | met | R1 |
-| Op-amp noise alone, 0.5 to 500 Hz (uVrms) | at most 5.2 | 3.64 | ff | met | R1 |
-| Fast-settle switch on-resistance (kohm) | at most 8 | 7.28 | ss | met | R1 |
-| Bias current after a supply ramp with EN high (uA) | at least 0.25 | 0.396 | ss | met | R1 |
-| Cin/Cf of the array, both sides | 49.9 to 50.1 | 50.0 | every corner | met | R1 |
-| Pseudo-resistor at 0 V (Tohm) | at least 1 | 0.266 | ff | missed, open | R1 |
-| Pseudo-resistor, 50 mV per device, XP positive / negative (Tohm) | at least 1 | 0.064 / 0.698 | ff | missed, open | R1 |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Tone gain, release at -90, -45 and 0 deg (dB) | 33.5 to 34.5 | 32.489 | ff, -90 deg (33.835 or more at tt and ss) | missed, open after three attempts |
+| Tone gain, release at a common-mode trough (dB) | 33.5 to 34.5 | 33.857 | ss | met |
+| DC gain from VREF and offset to OUT, every sample | 0.95 to 1.05 | 0.9996 | tt, 30 samples | met |
+| High-pass corner move, gmin 1e-15 to 1e-16 (%) | at most 5 | 0.054 | ff | met |
+| Op-amp gain at VREF -/+ 180 mV against mid-rail (dB) | at least -6 | -0.54 | ss | met |
+| Op-amp noise alone, 0.5 to 500 Hz (uVrms) | at most 5.2 | 3.64 | ff | met |
+| Fast-settle switch on-resistance (kohm) | at most 8 | 7.28 | ss | met |
+| Bias current after a supply ramp with EN high (uA) | at least 0.25 | 0.396 | ss | met |
+| Cin/Cf of the extracted array, both sides | 49.9 to 50.1 | 50.023 | ff | met |
+| Pseudo-resistor at 0 V (Tohm) | at least 1 | 0.266 | ff | missed, open |
+| Pseudo-resistor, 50 mV per device, XP positive / negative (Tohm) | at least 1 | 0.064 / 0.698 | ff | missed, open |
+| Op-amp open-loop gain at 1 kHz, drawn op-amp alone (dB) | 42 to 48 | 44.0 to 44.7 | every corner | met, SIGNOFF PASS (DRC, LVS) |
+| XP/XN capacitance imbalance, drawn array alone (fF) | at most 20 | 0.18 | every corner | met, SIGNOFF PASS (DRC, LVS, planted XN detour caught at 66 fF) |
 
-What is still open, and why, is listed in `signoff/pending`, which CI prints.
+At 85 C the XP and XN junctions rectify the 50 Hz common mode. With the release at a trough
+5.4 mV of 50 Hz reaches OUT at ff (1.0 mV at tt) and the tone gain falls to 32.5 dB. The three
+attempts at it are in `doc/attempts/`. Each block's shortest bench was also run at nine
+crossings outside the corners (`make crossings`, recorded in `doc/crossings.rst`).
+
+What is still open, and why, is listed in `signoff/pending`, which CI prints. `.ci/run`
+takes about 4 minutes on 8 cores.
 
 ## Using it
 
-Build everything and run the whole channel with its sequencer at typical:
+Build everything (netlists, the sequencer's co-simulation library and the drawn core in
+`build/layout/`) and run the whole channel with its sequencer at typical:
 
     make channel
 
@@ -81,8 +92,8 @@ Run the tests, then the sign-off of every configuration (this is what CI runs):
 `make plots` redraws the datasheet's figures in `doc/figures/` from fresh runs.
 
 The build needs the tools of this machine's image: ngspice 45 with XSPICE and
-`vlnggen`, Verilator, xschem, the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), Python
-3 with pytest, and `signoff`. `signoff` is the project's sign-off tool and must be on the
+`vlnggen`, Verilator, xschem, Magic, Netgen and KLayout, the sky130A kit under `PDK_ROOT`
+(default `/opt/pdk`), Python 3 with pytest, and `signoff`. `signoff` is the project's sign-off tool and must be on the
 path. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
@@ -91,10 +102,11 @@ everything that failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics; the array, bias and op-amp schematics are typed out by the script beside each |
+| `layout/` | Magic Tcl scripts that draw the op-amp and the capacitor array from the kit's device generators |
 | `netlist/` | hand-written SPICE for the channel, the analog top and the sequencer's d_cosim block |
 | `rtl/` | the sequencer in SystemVerilog and its d_cosim wrappers |
 | `benches/` | ngspice decks, one per bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `scripts/` | the junction-noise estimate and the datasheet's plots |
+| `scripts/` | the junction-noise estimate, the datasheet's plots and the layout pictures |
 | `tests/` | pytest of the scripts, planted faults and test inputs |
 | `doc/` | datasheet, design review, failure log and attempt records |
