@@ -76,7 +76,7 @@ attempts at it are in `doc/attempts/`. Each block's shortest bench was also run 
 crossings outside the corners (`make crossings`, recorded in `doc/crossings.rst`).
 
 What is still open, and why, is listed in `signoff/pending`, which CI prints. `.ci/run`
-takes about 4 minutes on 8 cores.
+took 1 min 57 s on 8 cores from a clean clone with an empty HOME (commit 3a7dac6).
 
 ## Using it
 
