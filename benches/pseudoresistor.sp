@@ -15,10 +15,12 @@ let r0_tohm = 1 / real(-i(va)) / 1e12
 echo "r0_tohm = $&r0_tohm"
 
 * large-signal resistance with 100 mV across the stack, each way
-dc va -100m 100m 200m
+* The first point of a dc sweep is solved less tightly than the rest, so the sweep starts
+* one step early and that point is dropped.
+dc va -200m 100m 100m
 let current = -i(va)
-let r50p_tohm = 100m / current[1] / 1e12
-let r50n_tohm = -100m / current[0] / 1e12
+let r50p_tohm = 100m / current[3] / 1e12
+let r50n_tohm = -100m / current[1] / 1e12
 echo "r50p_tohm = $&r50p_tohm"
 echo "r50n_tohm = $&r50n_tohm"
 
