@@ -184,6 +184,21 @@ via 2 [expr {$rz_left + 0.5}] $rz1_y
 rect metal3 [expr {$rz_left + 0.3}] [expr {$rz1_y - 0.2}] [expr {$rz_left + 1.5}] [expr {$rz1_y + 0.2}]
 via 3 [expr {$rz_left + 1.3}] $rz1_y
 
+# One row of common-source units: sources and dummies to the rail, each drain to the
+# track that its role names
+proc common_source_row {kind y rail drains units centres} {
+    foreach unit $units x $centres {
+        lassign $unit name role
+        if {$role eq "dummy"} {
+            tie_dummy $kind $x $y $rail
+            continue
+        }
+        tie_source $kind $x $y $rail
+        gate_via $kind $x $y
+        drain_via $kind $x $y [dict get $drains $role]
+    }
+}
+
 # Transistor band
 # The input pair sits at the left with the trunks between it and the loads; the
 # mirror, the second stage and the bias row are stacked to its right.
@@ -250,16 +265,7 @@ set bias_ibias [expr {$bias_y - 1.3}]
 set units [list {MBIASDUMMY_0 dummy} {M7_0 out} {M7_1 out} {M7_2 out} {M7_3 out} \
     {M5_0 tail} {M8 ibias} {M5_1 tail} {M7_4 out} {M7_5 out} {M7_6 out} {M7_7 out} {MBIASDUMMY_1 dummy}]
 set centres [row bias $right_x $bias_y $units]
-foreach unit $units x $centres {
-    lassign $unit name role
-    if {$role eq "dummy"} {
-        tie_dummy bias $x $bias_y $vss_y
-        continue
-    }
-    tie_source bias $x $bias_y $vss_y
-    gate_via bias $x $bias_y
-    drain_via bias $x $bias_y [dict get [list out $bias_out tail $bias_tail ibias $bias_ibias] $role]
-}
+common_source_row bias $bias_y $vss_y [list out $bias_out tail $bias_tail ibias $bias_ibias] $units $centres
 set bias_end [expr {$right_x + 13 * 3.43}]
 track 43.6 [expr {$bias_end - 1.7}] [expr {$bias_y + 2.12}]
 track $right_x 91.7 $bias_out
@@ -296,16 +302,7 @@ set mirror_n3 [expr {$mirror_y - 0.75}]
 set mirror_n1 [expr {$mirror_y + 0.35}]
 set units {{MMIRRORDUMMY_0 dummy} {M3_0 n3} {M4_0 n1} {M4_1 n1} {M3_1 n3} {MMIRRORDUMMY_1 dummy}}
 set centres [row mirror $right_x $mirror_y $units]
-foreach unit $units x $centres {
-    lassign $unit name role
-    if {$role eq "dummy"} {
-        tie_dummy mirror $x $mirror_y $mirror_ring
-        continue
-    }
-    tie_source mirror $x $mirror_y $mirror_ring
-    gate_via mirror $x $mirror_y
-    drain_via mirror $x $mirror_y [expr {$role eq "n3" ? $mirror_n3 : $mirror_n1}]
-}
+common_source_row mirror $mirror_y $mirror_ring [list n3 $mirror_n3 n1 $mirror_n1] $units $centres
 set mirror_end [expr {$right_x + 6 * 13.43}]
 track 39.4 [expr {$mirror_end - 7.0}] [expr {$mirror_y + 1.14}]
 track 40.8 [expr {$mirror_end - 0.5}] $mirror_n1
@@ -318,16 +315,7 @@ set units {{MSECONDDUMMY_0 dummy}}
 for {set k 0} {$k < 8} {incr k} {lappend units [list M6_$k out]}
 lappend units {MSECONDDUMMY_1 dummy}
 set centres [row second $right_x $second_y $units {gtc 0}]
-foreach unit $units x $centres {
-    lassign $unit name role
-    if {$role eq "dummy"} {
-        tie_dummy second $x $second_y $second_ring
-        continue
-    }
-    tie_source second $x $second_y $second_ring
-    gate_via second $x $second_y
-    drain_via second $x $second_y $second_out
-}
+common_source_row second $second_y $second_ring [list out $second_out] $units $centres
 set second_end [expr {$right_x + 10 * 7.43}]
 track 40.8 [expr {$second_end - 4.0}] [expr {$second_y + 1.14}]
 track $right_x $second_end $second_out
