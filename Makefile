@@ -26,12 +26,6 @@ build/xschem/%.spice: xschem/%.sch
 xschem/zapcap_capacitor_array.sch: xschem/zapcap_capacitor_array.py
 	$(PYTHON) $< > $@
 
-xschem/zapcap_bias.sch: xschem/zapcap_bias.py
-	$(PYTHON) $< > $@
-
-xschem/zapcap_opamp.sch: xschem/zapcap_opamp.py
-	$(PYTHON) $< > $@
-
 # Drawn core
 # Each script places the kit's device generators and writes build/layout/CELL.gds.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
