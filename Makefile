@@ -57,6 +57,29 @@ build/cosim/%.so:
 	@test -f build/cosim/$*/.so || { cat build/cosim/$*/vlnggen.log; exit 1; }
 	mv build/cosim/$*/.so $@
 
+# Sequencer benches
+# The Verilator bench is rebuilt on every run, so a patched copy of the RTL is never judged
+# by a model left over from the clean one.
+.PHONY: sequencer-bench reset-test
+sequencer-bench:
+	@rm -rf build/sequencer/bench && mkdir -p build/sequencer/bench
+	@verilator --cc --exe --build -j 1 --public-flat-rw --top-module zapcap_sequencer \
+		-Mdir build/sequencer/bench -o sequencer_bench rtl/zapcap_sequencer.sv tb/sequencer_bench.cpp \
+		> build/sequencer/bench.log 2>&1 || { tail -20 build/sequencer/bench.log; exit 1; }
+	@build/sequencer/bench/sequencer_bench
+
+reset-test:
+	@mkdir -p build/sequencer
+	@iverilog -g2012 -s sequencer_reset_test -o build/sequencer/reset_test.vvp \
+		rtl/zapcap_sequencer.sv tb/sequencer_reset_test.sv > build/sequencer/reset_test.log 2>&1 \
+		|| { cat build/sequencer/reset_test.log; exit 1; }
+	@vvp -n build/sequencer/reset_test.vvp
+
+# Sequencer through the stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	@sh flow/run.sh
+
 # Tests and sign-off
 # Only the last line of each signoff run is its verdict, so the open list is printed first.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -3,7 +3,8 @@
 // WAIT before raising READY. The bias comes on first, the park switch is released once
 // the bias has settled, and fast-settle is held for 24 + SETTLE_COUNT cycles before a
 // fixed 8-cycle wait. EN low resets every flop asynchronously to zero, which is OFF with
-// every output low, and a state code outside the five below falls back to OFF.
+// every output low. Any state code or count that the sequence never holds sends the
+// sequencer back to OFF on the next edge, and it starts again from BIAS if EN is still high.
 
 module zapcap_sequencer (
     input  logic       clk,
@@ -15,9 +16,10 @@ module zapcap_sequencer (
     output logic       ready
 );
 
-    localparam int BIAS_CYCLES   = 4;
-    localparam int SETTLE_CYCLES = 24;
-    localparam int WAIT_CYCLES   = 8;
+    localparam int BIAS_CYCLES    = 4;
+    localparam int SETTLE_CYCLES  = 24;
+    localparam int WAIT_CYCLES    = 8;
+    localparam int LONGEST_SETTLE = SETTLE_CYCLES + (1 << $bits(settle_count)) - 1;
 
     typedef enum logic [2:0] {
         OFF         = 3'd0,
@@ -27,7 +29,10 @@ module zapcap_sequencer (
         READY_STATE = 3'd4
     } state_t;
 
-    state_t state, next_state;
+    // Keep the binary codes through synthesis. By default Yosys recodes the state one-hot,
+    // and the check on unused codes below would then not cover the flops that are built.
+    (* fsm_encoding = "none" *) state_t state;
+    state_t next_state;
     logic [5:0] count, next_count;
     logic [1:0] enable_sync;
     logic enabled;
@@ -41,12 +46,15 @@ module zapcap_sequencer (
     assign enabled = enable_sync[1];
 
     // Next state
+    // Only the pairs of state and count that the sequence holds are decoded. Every other
+    // pair, the unused codes included, falls through to OFF with a zero count, so an upset
+    // or a flop left random by VDDD rising under EN high can never stretch the wake-up.
     always_comb begin
-        next_state = state;
-        next_count = count;
+        next_state = OFF;
+        next_count = '0;
         case (state)
             OFF: begin
-                if (enabled) begin
+                if (count == 0 && enabled) begin
                     next_state = BIAS;
                     next_count = 6'(BIAS_CYCLES - 1);
                 end
@@ -55,7 +63,8 @@ module zapcap_sequencer (
                 if (count == 0) begin
                     next_state = SETTLING;
                     next_count = 6'(SETTLE_CYCLES - 1) + {2'b00, settle_count};
-                end else begin
+                end else if (count < 6'(BIAS_CYCLES)) begin
+                    next_state = BIAS;
                     next_count = count - 1'b1;
                 end
             end
@@ -63,25 +72,23 @@ module zapcap_sequencer (
                 if (count == 0) begin
                     next_state = WAITING;
                     next_count = 6'(WAIT_CYCLES - 1);
-                end else begin
+                end else if (count < 6'(LONGEST_SETTLE)) begin
+                    next_state = SETTLING;
                     next_count = count - 1'b1;
                 end
             end
             WAITING: begin
                 if (count == 0) begin
                     next_state = READY_STATE;
-                    next_count = '0;
-                end else begin
+                end else if (count < 6'(WAIT_CYCLES)) begin
+                    next_state = WAITING;
                     next_count = count - 1'b1;
                 end
             end
             READY_STATE: begin
-                next_count = '0;
+                if (count == 0) next_state = READY_STATE;
             end
-            default: begin
-                next_state = OFF;
-                next_count = '0;
-            end
+            default: ;
         endcase
     end
 
