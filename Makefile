@@ -126,3 +126,19 @@ plots: all
 	$(PYTHON_EXE) scripts/plot_layout.py zapcap_opamp build/layout/zapcap_opamp.gds doc/figures/layout_opamp.png
 	$(PYTHON_EXE) scripts/plot_layout.py zapcap_capacitor_array build/layout/zapcap_capacitor_array.gds \
 		doc/figures/layout_array.png
+
+# Model records at the three corners (outside CI)
+# Each corner's block simulations come from signoff's own model bench; signoff sim exits
+# non-zero when the stretch THD row misses, so a run that printed no figures is the failure.
+MODEL_CORNERS := tt_27C_1v80 ss_m20C_1v62 ff_85C_1v98
+RUN ?= local
+
+.PHONY: model-records
+model-records: all
+	@mkdir -p build/model
+	@for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/zapcap.toml model --corner $$corner --out build/model/$$corner \
+			> build/model/$$corner.log 2>&1; \
+		grep -q "^model $$corner" build/model/$$corner.log || { tail -5 build/model/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) -m model.records build/model doc/model_records.rst $(RUN)

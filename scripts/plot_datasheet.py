@@ -2,9 +2,11 @@
 """Draws the datasheet's figures from the runs of `make plots`.
 
 Each bench writes its curves with ngspice's wrdata into its run folder under
-build/signoff/zapcap.sim.BENCH/, as pairs of scale and value columns.
+build/signoff/zapcap.sim.BENCH/, as pairs of scale and value columns. The corner curves
+come from build/model/records.json, written by `make model-records`.
 """
 
+import json
 import sys
 from pathlib import Path
 
@@ -15,8 +17,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
 RUNS = Path("build/signoff")
+RECORDS = Path("build/model/records.json")
 FIGURES = Path("doc/figures")
 CORNER = "tt_27C_1v80"
+SOURCE = "extracted op-amp and array"
 
 
 def columns(path):
@@ -31,18 +35,68 @@ def run_folder(bench, suffix=""):
     return RUNS / f"zapcap.sim.{bench}" / "spec" / bench / f"{CORNER}{suffix}"
 
 
-def passband():
-    frequency, values = columns(run_folder("ac") / "ac_response.txt")
+def records():
+    if not RECORDS.is_file():
+        raise FileNotFoundError(f"{RECORDS}: run `make model-records` first")
+    return json.loads(RECORDS.read_text())
+
+
+def passband(corners):
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.semilogx(frequency, values[:, 0])
-    axis.set_xlim(1e-4, 1e6)
+    for corner, record in corners.items():
+        response = record["response"]
+        axis.semilogx(response["frequency"], response["transistors_db"], label=corner)
+    axis.set_xlim(1e-2, 1e6)
     axis.set_ylim(0, 40)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("OUT / (INP - INN) (dB)")
     axis.grid(True, which="both", alpha=0.3)
-    axis.set_title("Passband at tt_27C_1v80 (ac bench, schematic)")
+    axis.legend(loc="lower center")
+    axis.set_title(f"Passband ({SOURCE})")
     figure.tight_layout()
     figure.savefig(FIGURES / "passband.png", dpi=80)
+
+
+def model_against_transistors(corners):
+    figure, (gain, error) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    for corner, record in corners.items():
+        response = record["response"]
+        frequency = numpy.array(response["frequency"])
+        transistors = numpy.array(response["transistors_db"])
+        model = numpy.array(response["model_db"])
+        line, = gain.semilogx(frequency, transistors, label=f"{corner}, transistors")
+        gain.semilogx(frequency, model, linestyle="--", color=line.get_color(), label=f"{corner}, model")
+        error.semilogx(frequency, model - transistors, color=line.get_color(), label=corner)
+    gain.set_xlim(1e-2, 1e6)
+    gain.set_ylim(0, 40)
+    gain.set_ylabel("gain (dB)")
+    gain.legend(fontsize=7, loc="lower center")
+    error.set_ylim(-0.5, 0.5)
+    error.axhspan(-0.3, 0.3, color="green", alpha=0.08)
+    error.set_ylabel("model - transistors (dB)")
+    error.set_xlabel("frequency (Hz)")
+    for axis in (gain, error):
+        axis.grid(True, which="both", alpha=0.3)
+    gain.set_title(f"Model against the channel ({SOURCE})")
+    figure.tight_layout()
+    figure.savefig(FIGURES / "model.png", dpi=80)
+
+
+def noise_density(corners):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner, record in corners.items():
+        noise = record["noise"]
+        line, = axis.loglog(noise["frequency"], noise["total_nv"], label=f"{corner}, total")
+        axis.loglog(noise["frequency"], noise["opamp_nv"], linestyle="--", color=line.get_color(),
+                    label=f"{corner}, op-amp x noise factor")
+    axis.axvspan(0.5, 500, color="grey", alpha=0.08)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title(f"Input noise density, model ({SOURCE})")
+    figure.tight_layout()
+    figure.savefig(FIGURES / "noise_density.png", dpi=80)
 
 
 def loop_gain():
@@ -59,7 +113,7 @@ def loop_gain():
     phase.set_xlabel("frequency (Hz)")
     for axis in (magnitude, phase):
         axis.grid(True, which="both", alpha=0.3)
-    magnitude.set_title("Loop gain at tt_27C_1v80 (stability bench, schematic)")
+    magnitude.set_title(f"Loop gain at tt_27C_1v80 (stability bench, {SOURCE})")
     figure.tight_layout()
     figure.savefig(FIGURES / "loop_gain.png", dpi=80)
 
@@ -79,7 +133,7 @@ def wake():
     ready.set_xlabel("time (ms); EN rises at 0.3 ms with +/-0.3 V electrode offset")
     for axis in (output, ready):
         axis.grid(True, alpha=0.3)
-    output.set_title("Wake-up at tt_27C_1v80 (wake bench, schematic)")
+    output.set_title(f"Wake-up at tt_27C_1v80 (wake bench, {SOURCE})")
     figure.tight_layout()
     figure.savefig(FIGURES / "wake.png", dpi=80)
 
@@ -93,14 +147,17 @@ def channel():
     axis.set_ylabel("mV")
     axis.legend(loc="lower right")
     axis.grid(True, alpha=0.3)
-    axis.set_title("Whole channel at tt_27C_1v80 (channel bench, schematic)")
+    axis.set_title(f"Whole channel at tt_27C_1v80 (channel bench, {SOURCE})")
     figure.tight_layout()
     figure.savefig(FIGURES / "channel.png", dpi=80)
 
 
 def main():
     FIGURES.mkdir(parents=True, exist_ok=True)
-    passband()
+    corners = records()
+    passband(corners)
+    model_against_transistors(corners)
+    noise_density(corners)
     loop_gain()
     wake()
     channel()
@@ -109,6 +166,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, IndexError) as error:
+    except (OSError, ValueError, IndexError, KeyError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,195 @@
+"""Block simulations that feed the channel model, and the readers of their results."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from model.channel import TERMINALS, CapacitorArray, Channel, Conductance, OpAmp
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "decks"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+set wr_singlescale
+set wr_vecnames
+"""
+
+ARRAY_SOURCES = ("vinp", "vinn", "vxp", "vxn", "vvref", "vout")
+ARRAY_FREQUENCY = 100.0
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# Readers
+def read_figure(text, name):
+    """The one value printed as 'name = number'."""
+    found = re.findall(rf"^{re.escape(name)} = ({NUMBER})\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise SimulationError(f"expected one line '{name} = number', found {len(found)}")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} is not finite")
+    return value
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file by name; a complex vector gives two columns of one name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise SimulationError(f"{path.name} holds no data")
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise SimulationError(f"{path.name}:{number}: {len(fields)} fields for {len(header)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SimulationError(f"{path.name}:{number}: not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path.name} holds a value that is not finite")
+    result = {}
+    for name in columns:
+        places = [k for k, heading in enumerate(header) if heading == name]
+        if len(places) == 1:
+            result[name] = data[:, places[0]]
+        elif len(places) == 2:
+            result[name] = data[:, places[0]] + 1j * data[:, places[1]]
+        else:
+            raise SimulationError(f"{path.name} has no column {name}")
+    return result
+
+
+# Running
+def run_deck(deck, folder, extra=()):
+    """Copies a deck into the run folder and simulates it; any ngspice error voids it."""
+    folder = Path(folder)
+    shutil.copy(DECKS / deck, folder / deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=900)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} timed out") from None
+    log = result.stdout + result.stderr
+    (folder / (Path(deck).stem + ".log")).write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*Error", line)]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"{deck}: exit {result.returncode}, {errors[:3]}")
+    return log
+
+
+# Blocks
+def simulate_opamp(folder):
+    folder = Path(folder)
+    log = run_deck("opamp.sp", folder)
+    offset = read_figure(log, "offset_mv") * 1e-3
+    inn_dc = read_figure(log, "inn_dc")
+    differential = read_table(folder / "opamp_differential.txt", ["frequency", "v(OUT)"])
+    common = read_table(folder / "opamp_common.txt", ["frequency", "v(OUT)", "i(vinp_ac)", "i(vinn_ac)"])
+    noise = read_table(folder / "opamp_noise.txt", ["frequency", "inoise_spectrum"])
+    frequency = differential["frequency"].real
+
+    # Input capacitance at 100 Hz, both inputs moving together as they do in the loop
+    omega = 2 * np.pi * common["frequency"].real
+    each_input = -(common["i(vinp_ac)"].imag + common["i(vinn_ac)"].imag) / 2 / omega
+    input_capacitance = float(np.interp(np.log(100.0), np.log(common["frequency"].real), each_input))
+
+    # Static transfer over OUT +/- 0.7 V, from the low-frequency gain
+    gain_dc = abs(differential["v(OUT)"][0])
+    span = 1.4 / gain_dc
+    step = span / 200
+    (folder / "transfer.param").write_text(
+        f".param inn_dc={inn_dc:.9g}\n"
+        f".csparam sweep_start={-span - step:.6e}\n"
+        f".csparam sweep_stop={span:.6e}\n"
+        f".csparam sweep_step={step:.6e}\n")
+    run_deck("opamp_transfer.sp", folder)
+    transfer = read_table(folder / "opamp_transfer.txt", ["v-sweep", "v(OUT)"])
+    error = transfer["v-sweep"].real[1:]
+    out = transfer["v(OUT)"].real[1:]
+    out_at_rest = float(np.interp(0.0, error, out))
+
+    return OpAmp(frequency=frequency, gain=differential["v(OUT)"], common_gain=common["v(OUT)"],
+                 input_capacitance=input_capacitance,
+                 noise_frequency=noise["frequency"].real, noise_density=noise["inoise_spectrum"].real,
+                 offset=offset, transfer_input=error, transfer_output=out - out_at_rest)
+
+
+def simulate_array(folder):
+    folder = Path(folder)
+    run_deck("array.sp", folder)
+    currents = [f"i({source})" for source in ARRAY_SOURCES]
+    matrix = np.empty((len(TERMINALS), len(TERMINALS)))
+    for row, source in enumerate(ARRAY_SOURCES):
+        table = read_table(folder / f"array_{source}.txt", ["frequency"] + currents)
+        if abs(table["frequency"].real[0] - ARRAY_FREQUENCY) > 1e-6:
+            raise SimulationError(f"array_{source}.txt is not at {ARRAY_FREQUENCY} Hz")
+        for column, current in enumerate(currents):
+            # a source's current flows into its + node, so the charge delivered is -i
+            matrix[row, column] = -table[current].imag[0] / (2 * np.pi * ARRAY_FREQUENCY)
+    if not np.allclose(matrix, matrix.T, rtol=1e-3, atol=1e-16):
+        raise SimulationError("the array's capacitance matrix is not symmetric")
+    return CapacitorArray(matrix)
+
+
+def simulate_leaks(folder):
+    folder = Path(folder)
+    def conductance(log, name, table, current):
+        return Conductance(table["v-sweep"].real[1:], table[current].real[1:],
+                           read_figure(log, f"{name}_siemens"), read_figure(log, f"{name}_farads"))
+
+    log = run_deck("pseudoresistor.sp", folder)
+    resistor = conductance(log, "pseudoresistor",
+                           read_table(folder / "pseudoresistor_iv.txt", ["v-sweep", "-i(va)"]), "-i(va)")
+    log = run_deck("switch.sp", folder)
+    plus = conductance(log, "switch_plus",
+                       read_table(folder / "switch_plus_iv.txt", ["v-sweep", "-i(vxp)"]), "-i(vxp)")
+    minus = conductance(log, "switch_minus",
+                        read_table(folder / "switch_minus_iv.txt", ["v-sweep", "-i(vxn)"]), "-i(vxn)")
+    return resistor + plus, resistor + minus
+
+
+def simulate_channel(folder):
+    folder = Path(folder)
+    shutil.copy(ROOT / "netlist" / "zapcap_channel.spice", folder / "channel.spice")
+    log = run_deck("channel.sp", folder)
+    response = read_table(folder / "channel_response.txt", ["frequency", "response"])
+    return read_figure(log, "channel_gain_db"), response["frequency"].real, response["response"]
+
+
+def build_channel(folder, temperature_c):
+    opamp = simulate_opamp(folder)
+    array = simulate_array(folder)
+    leak_plus, leak_minus = simulate_leaks(folder)
+    return Channel(opamp, array, leak_plus, leak_minus, temperature=temperature_c + 273.15)
+
+
+def prepare(folder, header, netlist):
+    """The run folder with signoff's header and cells under the names that the decks include."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        if not Path(source).is_file():
+            raise SimulationError(f"{source} is missing")
+        if Path(source).resolve() != (folder / name).resolve():
+            shutil.copy(source, folder / name)
+    return folder

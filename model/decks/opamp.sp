@@ -1,0 +1,52 @@
+* ZAPCAP model block: op-amp open-loop response, input capacitance and noise
+
+.include header.spice
+.include cells.spice
+
+vdda VDDA 0 {vdd}
+vss VSS 0 0
+vref VREF 0 {vref}
+
+* Bias from its own cell, enabled
+xbias VDDA VSS VDDA VSS IBIAS zapcap_bias
+cwire_ibias IBIAS VSS 10f
+
+* DC servo: OUT back to INN through 1 Gohm and 1 F, so OUT rests at VREF plus the offset
+* and the loop is open above a few nanohertz. The AC sources sit in series with each input.
+rservo OUT SERVO 1e9
+cservo SERVO 0 1
+vinp_ac INP VREF dc 0 ac 0
+vinn_ac INN SERVO dc 0 ac 0
+xopamp VDDA VSS INP INN OUT IBIAS VSS VDDA zapcap_opamp
+
+* Sampling load and the feedback array seen from OUT
+cload OUT VSS 2p
+cwire_out OUT VSS 25f
+cfeedback OUT VSS 0.8p
+
+.control
+op
+let offset_mv = (v(OUT) - v(VREF)) * 1000
+let inn_dc = v(INN)
+let supply_ua = -i(vdda) * 1e6
+echo "offset_mv = $&offset_mv"
+echo "inn_dc = $&inn_dc"
+echo "supply_ua = $&supply_ua"
+
+* differential: INP alone
+alter @vinp_ac[acmag] = 1
+ac dec 20 0.01 10meg
+wrdata opamp_differential.txt v(OUT)
+
+* common mode: both inputs together, for the op-amp's CMRR and the input capacitance
+alter @vinn_ac[acmag] = 1
+ac dec 20 0.01 10meg
+wrdata opamp_common.txt v(OUT) i(vinp_ac) i(vinn_ac)
+
+* input-referred noise
+alter @vinn_ac[acmag] = 0
+noise v(OUT) vinp_ac dec 20 0.01 10k
+setplot previous
+wrdata opamp_noise.txt inoise_spectrum
+.endc
+.end

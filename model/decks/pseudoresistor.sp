@@ -1,0 +1,25 @@
+* ZAPCAP model block: pseudo-resistor current against voltage, XP or XN side positive
+
+.include header.spice
+.include cells.spice
+
+vb B 0 {vref}
+va A B dc 0 ac 1
+xresistor A B zapcap_pseudoresistor
+
+.control
+* conductance and capacitance from A to B at the operating point
+op
+ac lin 1 100 100
+let admittance = -i(va)
+let conductance = real(admittance)
+let capacitance = imag(admittance) / (2 * pi * 100)
+echo "pseudoresistor_siemens = $&conductance"
+echo "pseudoresistor_farads = $&capacitance"
+
+* The first point of a dc sweep is solved less tightly than the rest, so the sweep starts
+* one step early and that point is dropped.
+dc va -0.61 0.6 0.01
+wrdata pseudoresistor_iv.txt -i(va)
+.endc
+.end

@@ -1,0 +1,278 @@
+import math
+
+import numpy as np
+import pytest
+
+from model.blocks import ARRAY_SOURCES, SimulationError, read_figure, read_table, simulate_array
+from model.channel import (BOLTZMANN, TERMINALS, CapacitorArray, Channel, Conductance, OpAmp,
+                           harmonic_distortion_pct)
+
+CIN, CF = 41e-12, 0.82e-12
+
+
+def maxwell(couplings, to_ground=0.0):
+    """Maxwell matrix from coupling capacitances {(a, b): farads}."""
+    matrix = np.zeros((len(TERMINALS), len(TERMINALS)))
+    for (first, second), value in couplings.items():
+        i, j = TERMINALS.index(first), TERMINALS.index(second)
+        matrix[i, j] -= value
+        matrix[j, i] -= value
+        matrix[i, i] += value
+        matrix[j, j] += value
+    matrix += np.eye(len(TERMINALS)) * to_ground
+    return matrix
+
+
+def array(cin_plus=CIN, cin_minus=CIN, cf_plus=CF, cf_minus=CF, extra=None):
+    couplings = {("INP", "XP"): cin_plus, ("INN", "XN"): cin_minus,
+                 ("XP", "VREF"): cf_plus, ("XN", "OUT"): cf_minus}
+    couplings.update(extra or {})
+    return CapacitorArray(maxwell(couplings))
+
+
+def opamp(gain=1e12, gbw=None, noise=10e-9, common=0.0, input_capacitance=0.0):
+    frequency = np.geomspace(1e-3, 1e7, 201)
+    if gbw is None:
+        response = np.full(frequency.size, gain, dtype=complex)
+    else:
+        # one pole, DC gain 'gain'
+        response = gain / (1 + 1j * frequency * gain / gbw)
+    return OpAmp(frequency=frequency, gain=response,
+                 common_gain=np.full(frequency.size, common, dtype=complex),
+                 input_capacitance=input_capacitance,
+                 noise_frequency=frequency, noise_density=np.full(frequency.size, noise),
+                 transfer_input=np.array([-1.0, 1.0]), transfer_output=np.array([-gain, gain]))
+
+
+def leak(conductance=0.0, cubic=0.0):
+    voltage = np.linspace(-0.6, 0.6, 241)
+    return Conductance(voltage, conductance * voltage + cubic * voltage ** 3, conductance)
+
+
+def channel(**changes):
+    parts = dict(opamp=opamp(), array=array(), leak_plus=leak(), leak_minus=leak(),
+                 temperature=300.0, lead_resistance=0.0)
+    parts.update(changes)
+    return Channel(**parts)
+
+
+# Gain
+def test_ideal_opamp_gives_the_capacitor_ratio():
+    gain = channel().gain(100.0)[0]
+    assert gain.real == pytest.approx(CIN / CF, rel=1e-9)
+    assert abs(gain.imag) < 1e-6
+
+
+def test_feedback_capacitor_off_by_two_halves_the_gain():
+    assert channel(array=array(cf_minus=2 * CF, cf_plus=2 * CF)).gain_db(100.0)[0] == pytest.approx(
+        20 * math.log10(CIN / CF) - 20 * math.log10(2), abs=1e-6)
+
+
+def test_gain_is_positive_from_inp_to_out():
+    # a sign slip in the op-amp row or a drive gives negative or runaway gain
+    gain = channel(opamp=opamp(gain=1e4, gbw=2e5)).gain(100.0)[0]
+    assert gain.real > 0.95 * CIN / CF
+    assert abs(np.angle(gain, deg=True)) < 5
+
+
+def test_finite_loop_gain_error_matches_feedback_factor():
+    # one-pole op-amp: error 1 / (A beta) with beta = Cf / (Cin + Cf)
+    model = channel(opamp=opamp(gain=1e3))
+    beta = CF / (CIN + CF)
+    expected = (CIN / CF) / (1 + 1 / (1e3 * beta))
+    assert model.gain(100.0)[0].real == pytest.approx(expected, rel=1e-6)
+
+
+# Corners
+def test_highpass_from_leak_across_feedback_capacitor():
+    model = channel(leak_minus=leak(1e-12))
+    assert model.highpass_hz() == pytest.approx(1e-12 / (2 * math.pi * CF), rel=1e-9)
+
+
+def test_lowpass_from_gain_bandwidth_and_feedback_factor():
+    model = channel(opamp=opamp(gain=1e5, gbw=2e5))
+    assert model.lowpass_hz() == pytest.approx(2e5 * CF / (CIN + CF), rel=1e-3)
+
+
+def test_corners_agree_with_the_node_equations_and_are_not_swapped():
+    model = channel(opamp=opamp(gain=1e5, gbw=2e5), leak_minus=leak(1e-12))
+    midband = abs(model.gain(100.0)[0])
+    low, high = model.highpass_hz(), model.lowpass_hz()
+    assert low < 1 < 1e3 < high
+    for corner in (low, high):
+        assert abs(model.gain(corner)[0]) / midband == pytest.approx(1 / math.sqrt(2), rel=0.05)
+
+
+# Noise
+def test_opamp_noise_times_noise_factor():
+    model = channel(opamp=opamp(noise=10e-9, input_capacitance=1e-12))
+    assert model.noise_factor == pytest.approx((CIN + CF + 1e-12) / CIN, rel=1e-9)
+    assert model.noise_density(100.0) == pytest.approx(10e-9 * (CIN + CF + 1e-12) / CIN, rel=1e-6)
+
+
+def test_leak_noise_referred_through_the_input_capacitor():
+    model = channel(opamp=opamp(noise=0.0), leak_plus=leak(1e-12), leak_minus=leak(3e-12))
+    expected = math.sqrt(4 * BOLTZMANN * 300.0 * 4e-12) / (2 * math.pi * 2.0 * CIN)
+    assert model.noise_density(2.0) == pytest.approx(expected, rel=1e-6)
+
+
+def test_leads_add_their_thermal_noise_in_the_passband():
+    model = channel(opamp=opamp(noise=0.0), lead_resistance=10e3)
+    expected = math.sqrt(2 * 4 * BOLTZMANN * 300.0 * 10e3)
+    assert model.noise_density(1.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_integrated_noise_of_a_flat_density():
+    model = channel(opamp=opamp(noise=100e-9), array=array(cf_minus=1e-30, cf_plus=1e-30))
+    assert model.input_noise(0.5, 500.0) == pytest.approx(100e-9 * math.sqrt(499.5), rel=1e-6)
+
+
+# Common mode
+def test_balanced_array_and_ideal_opamp_reject_common_mode():
+    assert abs(channel().common_mode_gain(50.0)[0]) < 1e-6
+
+
+def test_cmrr_falls_with_imbalance_on_xn():
+    balanced = channel(opamp=opamp(gain=1e5, gbw=2e5), leak_minus=leak(1e-13), leak_plus=leak(1e-13),
+                       array=array(extra={("XN", "VREF"): 20e-15, ("XP", "VREF"): 20e-15 + CF}))
+    skewed = channel(opamp=opamp(gain=1e5, gbw=2e5), leak_minus=leak(1e-13), leak_plus=leak(1e-13),
+                     array=array(extra={("XN", "VREF"): 20e-15}))
+    # 20 fF of imbalance against Cf = 0.82 pF: Acm about dCp / Cf, so about 32 dB below the gain
+    assert skewed.cmrr_db(50.0) == pytest.approx(20 * math.log10(CIN / 20e-15), abs=1.0)
+    assert balanced.cmrr_db(50.0) > skewed.cmrr_db(50.0) + 20
+
+
+def test_opamp_common_mode_gain_reaches_the_output():
+    model = channel(opamp=opamp(gain=1e4, common=1.0))
+    # XP = XN = Vcm Cin / C(XP), and the loop divides the op-amp's own Acm by 1 + A beta
+    xp = CIN / (CIN + CF)
+    loop = 1e4 * CF / (CIN + CF)
+    assert abs(model.common_mode_gain(50.0)[0]) == pytest.approx(xp / (1 + loop), rel=1e-3)
+
+
+# Distortion
+def test_distortion_of_a_known_second_harmonic():
+    time = np.arange(1000) / 1000
+    signal = np.sin(2 * np.pi * time) + 0.01 * np.sin(4 * np.pi * time + 0.3)
+    assert harmonic_distortion_pct(signal) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_distortion_needs_a_fundamental():
+    with pytest.raises(ValueError):
+        harmonic_distortion_pct(np.zeros(100))
+
+
+def test_linear_channel_does_not_distort():
+    model = channel(opamp=opamp(gain=1e4), leak_plus=leak(1e-13), leak_minus=leak(1e-13))
+    assert model.thd_pct(5e-3, 10.0, periods=3, steps=400) < 0.01
+
+
+def test_cubic_leak_distorts_and_grows_with_amplitude():
+    cubic = leak(1e-13, cubic=1e-9)
+    model = channel(opamp=opamp(gain=1e4), leak_plus=leak(1e-13), leak_minus=cubic)
+    small = model.thd_pct(2e-3, 10.0, periods=3, steps=400)
+    large = model.thd_pct(8e-3, 10.0, periods=3, steps=400)
+    assert 0.01 < small < large
+
+
+def test_output_swing_is_the_gain_times_the_input():
+    model = channel(opamp=opamp(gain=1e4))
+    wave = model.output_waveform(5e-3, 10.0, periods=2, steps=400)
+    expected = 5e-3 * (CIN / CF) / (1 + (CIN + CF) / (1e4 * CF))
+    assert np.ptp(wave) == pytest.approx(expected, rel=1e-3)
+
+
+# Reading simulations
+def write_array_currents(folder, matrix, frequency=100.0):
+    """wrdata files as ngspice writes them for the array deck, one per driven source.
+
+    A source's current is positive into its + node, so a driven capacitor draws
+    i = -j 2 pi f C V through it.
+    """
+    names = [f"i({source})" for source in ARRAY_SOURCES]
+    header = " frequency " + " ".join(f"{name} {name}" for name in names)
+    for row, source in enumerate(ARRAY_SOURCES):
+        values = [f"{frequency:.10e}"]
+        for column in range(len(ARRAY_SOURCES)):
+            values += ["0.0", f"{-2 * math.pi * frequency * matrix[row, column]:.10e}"]
+        (folder / f"array_{source}.txt").write_text(header + "\n " + " ".join(values) + "\n")
+
+
+def read_array(folder):
+    import model.blocks as blocks
+    original = blocks.run_deck
+    blocks.run_deck = lambda deck, where, extra=(): ""
+    try:
+        return simulate_array(folder)
+    finally:
+        blocks.run_deck = original
+
+
+def test_array_matrix_read_from_simulated_currents(tmp_path):
+    known = maxwell({("INP", "XP"): 37.0e-12, ("INN", "XN"): 37.1e-12, ("XP", "VREF"): 0.74e-12,
+                     ("XN", "OUT"): 0.75e-12, ("XP", "XN"): 0.84e-12}, to_ground=0.2e-12)
+    write_array_currents(tmp_path, known)
+    measured = read_array(tmp_path)
+    assert measured.input_plus == pytest.approx(37.0e-12, rel=1e-6)
+    assert measured.input_minus == pytest.approx(37.1e-12, rel=1e-6)
+    assert measured.feedback_plus == pytest.approx(0.74e-12, rel=1e-6)
+    assert measured.feedback_minus == pytest.approx(0.75e-12, rel=1e-6)
+    assert measured.between("XP", "XN") == pytest.approx(0.84e-12, rel=1e-6)
+    assert measured.total("XN") == pytest.approx(37.1e-12 + 0.75e-12 + 0.84e-12 + 0.2e-12, rel=1e-6)
+
+
+def test_missing_array_result_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        read_array(tmp_path)
+
+
+def test_array_at_another_frequency_fails(tmp_path):
+    write_array_currents(tmp_path, maxwell({("INP", "XP"): 37e-12}), frequency=1e3)
+    with pytest.raises(SimulationError):
+        read_array(tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" frequency         v(OUT)            v(OUT)\n 1.0e+00  2.0e+00  nope\n")
+    with pytest.raises(SimulationError):
+        read_table(path, ["frequency", "v(OUT)"])
+    path.write_text(" frequency         v(OUT)            v(OUT)\n 1.0e+00  2.0e+00\n")
+    with pytest.raises(SimulationError):
+        read_table(path, ["frequency", "v(OUT)"])
+    path.write_text(" frequency         v(OUT)\n")
+    with pytest.raises(SimulationError):
+        read_table(path, ["frequency", "v(OUT)"])
+
+
+def test_table_reads_complex_columns(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" frequency         v(OUT)            v(OUT)\n 1.0e+00  2.0e+00  -3.0e+00\n")
+    table = read_table(path, ["frequency", "v(OUT)"])
+    assert table["v(OUT)"][0] == 2 - 3j
+    with pytest.raises(SimulationError):
+        read_table(path, ["frequency", "v(INN)"])
+
+
+def test_figure_must_be_printed_once_and_finite():
+    assert read_figure("offset_mv = -1.5e-2\n", "offset_mv") == pytest.approx(-0.015)
+    for text in ("", "offset_mv = 1\noffset_mv = 2\n", "offset_mv = nan\n", "offset_mv = x\n"):
+        with pytest.raises(SimulationError):
+            read_figure(text, "offset_mv")
+
+
+def test_time_domain_agrees_with_the_ac_response_at_the_corner():
+    # a linear leak that puts the high-pass corner at 10 Hz: the sine there comes out 3 dB down
+    conductance = 2 * math.pi * 10.0 * CF
+    model = channel(opamp=opamp(gain=1e4), leak_plus=leak(1e-15), leak_minus=leak(conductance))
+    wave = model.output_waveform(5e-3, 10.0, periods=4, steps=400)
+    assert np.ptp(wave) == pytest.approx(5e-3 * abs(model.gain(10.0)[0]), rel=2e-3)
+
+
+def test_capacitance_of_the_leak_adds_to_the_feedback_capacitor():
+    # the open switch's junction across Cf- lowers the gain as a larger Cf would
+    voltage = np.linspace(-0.6, 0.6, 3)
+    across = Conductance(voltage, np.zeros(3), 0.0, capacitance=0.01 * CF)
+    model = channel(leak_plus=across, leak_minus=across)
+    assert model.feedback_capacitance == pytest.approx(1.01 * CF, rel=1e-9)
+    assert model.gain(100.0)[0].real == pytest.approx(CIN / (1.01 * CF), rel=1e-9)
