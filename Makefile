@@ -119,9 +119,13 @@ build/crossings/%.txt:
 		grep -h "^row\|^$$bench " build/crossings/$*.$$bench.log; done > $@.part
 	@mv $@.part $@
 
-plots: all
+# signoff sim exits non-zero when any row misses at tt (gmin_shift is held at ff only), so
+# a bench that printed no figures is the failure.
+plots: all model-records
 	@for bench in ac stability wake channel; do \
-		signoff sim signoff/zapcap.toml $$bench --corner tt_27C_1v80 > /dev/null || exit 1; done
+		signoff sim signoff/zapcap.toml $$bench --corner tt_27C_1v80 > build/plots.$$bench.log 2>&1; \
+		grep -q "^$$bench tt_27C_1v80" build/plots.$$bench.log || { tail -5 build/plots.$$bench.log; exit 1; }; \
+	done
 	$(PYTHON) scripts/plot_datasheet.py
 	$(PYTHON_EXE) scripts/plot_layout.py zapcap_opamp build/layout/zapcap_opamp.gds doc/figures/layout_opamp.png
 	$(PYTHON_EXE) scripts/plot_layout.py zapcap_capacitor_array build/layout/zapcap_capacitor_array.gds \
@@ -141,4 +145,4 @@ model-records: all
 			> build/model/$$corner.log 2>&1; \
 		grep -q "^model $$corner" build/model/$$corner.log || { tail -5 build/model/$$corner.log; exit 1; }; \
 	done
-	$(PYTHON) -m model.records build/model doc/model_records.rst $(RUN)
+	$(PYTHON) -m model.records build/model doc/model_records.rst "$(RUN)"

@@ -2,13 +2,33 @@ ZAPCAP datasheet
 ================
 
 ZAPCAP is one capacitively coupled ECG channel on SKY130. Each lead reaches a 100-unit
-MIM input capacitor (Cin, 40 pF at tt), and a two-unit feedback capacitor (Cf, 0.80 pF)
-closes the loop around a two-stage Miller op-amp, so the passband gain is Cin/Cf = 50
-(33.98 dB). The non-inverting side is a mirror image: Cf+ and the pseudo-resistor PR+ run
-from XP to VREF. OUT is single-ended about VREF and drives the SoC ADC's 2 pF sampling
-capacitor. The figures quoted here are from run R1 (``signoff run signoff/zapcap.toml`` on
-2026-12-25 at commit d92f249, schematics with estimated wire loads) unless another run is
-named. The README's tables give every row at every corner.
+MIM input capacitor (Cin, 41.9 pF at tt on the extracted array), and a two-unit feedback
+capacitor (Cf, 0.84 pF) closes the loop around a two-stage Miller op-amp, so the passband
+gain is Cin/Cf = 50 (33.98 dB). The non-inverting side is a mirror image: Cf+ and the
+pseudo-resistor PR+ run from XP to VREF. OUT is single-ended about VREF and drives the SoC
+ADC's 2 pF sampling capacitor. A sequencer on the 32.768 kHz clock powers the channel up
+and raises READY 1.63 ms after EN.
+
+Figures come from these runs, all on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What was run
+   * - R3
+     - ``signoff run signoff/zapcap.toml`` at commit b1d0ad3, and ``signoff run`` of
+       ``signoff/zapcap_opamp.toml`` and ``signoff/zapcap_capacitor_array.toml`` on the same
+       sources (commit 2d4a216)
+   * - M1
+     - ``make model-records`` at commit b1d0ad3, the model's long records
+   * - P1
+     - ``make plots`` at commit b1d0ad3, the figures below
+
+Every channel bench simulates the op-amp and the array from their Magic extractions and the
+pseudo-resistors, switches, bias and switch drivers from their schematics with junction
+areas and estimated wire loads. signoff labels such a figure "on the schematic"; this sheet
+calls it "extracted core".
 
 Ports
 -----
@@ -49,6 +69,33 @@ Ports
    * - READY
      - output
      - high once OUT is valid
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - VDDA, VDDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -20 to 85 C
+   * - VREF
+     - mid-rail (0.81, 0.90 and 0.99 V at the three corners)
+   * - Each lead
+     - 10 kohm in parallel with 10 nF, in series with up to +/-300 mV of electrode offset
+   * - Common mode on both leads
+     - 200 mVpp at 50 Hz
+   * - Load on OUT
+     - 2 pF
+   * - CLK
+     - 32.768 kHz
+
+The corners are tt_27C_1v80, ss_m20C_1v62 (ss, -20 C, 1.62 V, resistors and capacitors
+high) and ff_85C_1v98 (ff, 85 C, 1.98 V, resistors and capacitors low). Mismatch rows take
+30 fixed-seed samples at tt_27C_1v80.
 
 Operation
 ---------
@@ -103,8 +150,10 @@ rises. Enable to ready is 1.18 ms with SETTLE_COUNT at 0 and 1.63 ms at 15.
      - 1
 
 The sequencer's outputs are low-active flops, all reset to zero by EN low, so OFF is the
-state that every flop, and ngspice's Verilated model, starts in. State codes 5 to 7 return
-to OFF on the next clock. Kit inverters (sky130_fd_sc_hd__inv_1) turn each control into
+state that every flop, and ngspice's Verilated model, starts in. State codes 5 to 7, and
+any count that its state never holds (BIAS above 3, SETTLE above 38, WAIT above 7, READY
+or OFF above 0), return to OFF on the next clock, and the sequence starts again from BIAS
+if EN is still high. An upset can therefore never stretch the wake-up past 2 ms. Kit inverters (sky130_fd_sc_hd__inv_1) turn each control into
 the levels the switches need, and one inverter drives both fast-settle gates.
 
 Op-amp
@@ -112,49 +161,53 @@ Op-amp
 
 The op-amp is sized by the two-stage procedure of Allen and Holberg, CMOS Analog Circuit
 Design, section 6.3. Its hardest load is the fast-settle loop, where S- connects OUT to
-XN and the op-amp drives the 42 pF on XN through the switch.
+XN and the op-amp drives the 42 pF on XN through the switch. Each step below gives the
+hand figure and, beside it, what the benches measured in R3 (the ``opamp`` bench feeds each
+op-amp copy from its own bias cell).
 
-1. Compensation. The planned Cc of 8 pF with Rz near 1/gm6 left the settle loop only 23
-   to 34 deg of margin, because the 42 pF load puts the second-stage pole near 110 kHz,
-   right at GBW. Rz was raised to 140 kohm (about 4.2/gm6), whose left-half-plane zero near
-   128 kHz cancels that pole, and Cc is 14 units of 20 x 20 um (11.4 pF at tt).
-2. Tail current from slew rate. M5 carries 1 uA, which gives 0.09 V/us on Cc, ample for
-   charging Cin- by 300 mV during the 732 us of fast-settle.
-3. Input gm from GBW. GBW = gm1 / (2 pi Cc): 175 kHz with Cc = 11.4 pF needs
-   gm1 = 12.5 uS, the pair in weak inversion at 0.5 uA a side. The pair's area is set by
-   flicker noise: 4 units of W10/L4 a side give 3.45 uVrms over the band at tt with
-   Cp = 0.45 pF, which costs the channel a noise factor of (40 + 0.8 + 0.45)/40 = 1.03.
-4. Second stage. M7 sinks 4 uA. M6 is 8 units of W2/L6, so (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5 = 8
-   and the systematic offset is under 0.03 mV.
+1. Cc from phase margin. The planned Cc of 8 pF with Rz near 1/gm6 left the settle loop only
+   23 to 34 deg of margin, because the 42 pF on XN puts the second-stage pole near 110 kHz,
+   right at GBW. Rz was raised to 140 kohm (2 x W0.69/L150 of res_high_po, about 4.2/gm6),
+   whose left-half-plane zero near 128 kHz cancels that pole, and Cc is 14 units of
+   20 x 20 um (11.4 pF at tt). Measured: 76.6, 80.1 and 72.6 deg in the settle loop and
+   91.3, 91.3 and 91.2 deg in the amplifier loop at tt, ss and ff; the op-amp alone at unity
+   gain has 71.9, 79.3 and 68.9 deg.
+2. Tail current from slew rate. M5 carries twice the 0.5 uA from the bias cell, 1 uA, which
+   gives I5/Cc = 0.09 V/us, ample for charging Cin- by 300 mV during the 732 us of
+   fast-settle. Measured: the bias gives 0.52, 0.40 and 0.71 uA, and a step in the settle
+   loop reaches 99 % in 3.1, 4.9 and 1.9 us.
+3. Input gm from GBW. GBW = gm1 / (2 pi Cc): 175 kHz with Cc = 11.4 pF needs gm1 = 12.5 uS,
+   the pair in weak inversion at 0.5 uA a side. The pair's area is set by flicker noise:
+   4 units of W10/L4 a side. Measured: GBW 174, 129 and 235 kHz; input capacitance
+   0.49 pF; the op-amp's own noise 3.45, 3.37 and 3.64 uVrms over 0.5 to 500 Hz.
+4. Second stage from the right-half-plane zero. With Rz = 0 the zero would sit at gm6/Cc,
+   so gm6 near 10 gm1 puts it at 10 GBW. M7 sinks 4 uA, which gives gm6 near 30 uS. The
+   nulling resistor then moves the zero into the left half-plane (step 1). M6 is 8 units of
+   W2/L6, so (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5 = 8. Measured: systematic offset -0.024,
+   -0.029 and -0.015 mV, and 5.4, 4.0 and 7.4 uA from VDDA for the op-amp with its bias.
 5. Fast-settle switch. Ron of S- must stay under 1/(2 pi 3 GBW C_XN), about 8 kohm, at
-   ss, -20 C and 1.62 V. W = 11 um, L = 0.35 um gives 7.3 kohm over VREF +/- 180 mV.
+   ss, -20 C and 1.62 V. W = 11 um, L = 0.35 um gives 7.28 kohm worst over VREF +/- 180 mV.
 6. Headroom. The pfet_01v8_lvt mirror keeps the pair's drains near 1 V, so with the
    inputs at VREF - 180 mV = 0.63 V at ss the tail still has 0.18 V, and the open-loop gain
-   over VREF +/- 180 mV stays within 0.6 dB of mid-rail.
+   over VREF +/- 180 mV stays within 0.54 dB of mid-rail.
 
-.. list-table:: Op-amp alone (opamp and opamp_noise benches, R1 and the runs of those benches at each corner on 2026-12-25)
+Closed-loop phase margin (``stability`` bench, R3, extracted core):
+
+.. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Loop
      - tt
      - ss
      - ff
-   * - DC gain (dB)
-     - 77.8
-     - 77.5
-     - 77.4
-   * - GBW (kHz)
-     - 183
-     - 134
-     - 248
-   * - Input noise, 0.5 to 500 Hz (uVrms)
-     - 3.45
-     - 3.37
-     - 3.64
-   * - Supply current with its own bias copy (uA)
-     - 5.9
-     -
-     - 8.1
+   * - Amplifier (switches open)
+     - 91.3 deg
+     - 91.3 deg
+     - 91.2 deg
+   * - Fast-settle (S+ and S- closed)
+     - 76.6 deg
+     - 80.1 deg
+     - 72.6 deg
 
 Bias
 ----
@@ -164,8 +217,25 @@ one) and R = 8 x 17.1 kohm of res_high_po. At tt, I R = 71 mV gives n = 1.33 and
 The current is proportional to absolute temperature, so the pair's gm and the GBW hold over
 temperature. It is 0.40 uA at ss and 0.71 uA at ff. Start-up is a ratioed detector (a 4x copy
 of the core NMOS against a 0.1 uA hold-up) that pulls the mirror gate while the core is off
-and EN is high. It draws nothing in power-down, and it starts the core in 0.2 to 0.3 us,
-also when VDDA ramps with EN already high.
+and EN is high. It draws nothing in power-down.
+
+Bias start-up (``startup`` and ``bias`` benches, R3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - EN to 90 % of the final current, from power-down
+     - 0.23 us
+     - 0.28 us
+     - 0.20 us
+   * - Current after VDDA ramps with EN already high
+     - 0.52 uA
+     - 0.40 uA
+     - 0.71 uA
 
 Pseudo-resistors, switches and array
 ------------------------------------
@@ -192,8 +262,7 @@ noise hardly move. That is why the cmrr bench runs on the extracted array and op
 
 At 85 C the drains on XP and XN rectify the 50 Hz common mode once the switches open: with
 the release at a trough the tone gain falls to 32.5 dB at ff and 5.4 mV of 50 Hz reaches OUT
-(run R2 in the README). This is open; the failure log and the three attempt records have the
-details.
+(R3). This is open; the failure log and the three attempt records have the details.
 
 Layout
 ------
@@ -209,7 +278,7 @@ LVS, and every channel bench simulates their Magic extractions.
    * - Cell
      - Size (um)
      - Area (mm2)
-     - Own row (run R2)
+     - Own row (R3)
    * - zapcap_opamp
      - 161.1 x 73.4
      - 0.0118
@@ -218,6 +287,10 @@ LVS, and every channel bench simulates their Magic extractions.
      - 364.0 x 253.8
      - 0.0924
      - XP/XN imbalance 0.18 fF (at most 20)
+   * - zapcap_sequencer (OpenROAD flow)
+     - 80 x 80 die
+     - 0.0064
+     - routed, no violation (below)
 
 The op-amp's Miller capacitor, 7 x 2 units of 20 x 20 um, fills the bottom of the cell, with
 the two 150 um nulling resistors along its top edge. The input pair is a common centroid
@@ -236,19 +309,167 @@ which raises Cin and Cf alike by 4.7 % and leaves the ratio at 50.02.
 
 .. image:: figures/layout_array.png
 
+Sequencer
+---------
+
+The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd (``make flow``, driven
+by ``flow/run.sh``), with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), a 5 % derate
+and the 32.768 kHz clock. EN's release is bounded to one clock period and its removal is not
+timed, since EN passes a two-flop synchroniser. Synthesis keeps the RTL's state codes, so the
+return of unused codes to OFF is in the gates.
+
+.. list-table:: Sequencer through the flow (R3)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow corner
+     - 24410 ns
+   * - Worst hold slack, fast corner
+     - 0.10 ns
+   * - Detailed-route violations
+     - 0
+   * - Cells after synthesis
+     - 90 (820.8 um2), 14 of them flops
+   * - Die and core
+     - 80 x 80 um, core 10 to 70 um
+   * - Leakage, tt_025C_1v80 library
+     - 32 nW (about 18 nA from VDDD)
+
+The leakage is OpenSTA's report_power on the routed netlist with the kit's typical library.
+OpenSTA weighs each cell's state-dependent leakage by default signal probabilities, so the
+figure is an estimate and not the leakage in the powered-down state. It is drawn from VDDD,
+beside the analog power-down current from VDDA of 0.013 nA at tt and 2.5 nA at ff.
+
+The sequencer's self-checking Verilator bench compares the RTL with its own model of the
+sequence from every state code, count, synchroniser value and SETTLE_COUNT, with EN dropped
+in every state. The Icarus reset test starts every flop unknown with EN low. Both read zero
+in R3.
+
+Model
+-----
+
+``model/channel.py`` is the channel's error and noise model. The ``model`` bench
+(``model/check.py``) builds it at each corner from block simulations of the extracted op-amp
+and array and of the pseudo-resistor and switch schematics, then simulates the extracted
+channel's gain at 100 Hz and compares. Its parts:
+
+* The op-amp's open-loop gain A(f) and common-mode gain from AC runs with a DC servo, its
+  input capacitance with both inputs moving together (as they do in the loop), its
+  input-referred noise from .noise, and its static transfer about the operating point.
+* The array's 6 x 6 capacitance matrix between INP, INN, XP, XN, VREF and OUT, from one AC
+  run a terminal.
+* The leaks from XP to VREF and from XN to OUT (pseudo-resistor plus open switch): current
+  against voltage over +/-0.6 V, and their small-signal conductance and capacitance.
+
+The passband is the solution of the node equations of XP and XN with
+OUT = A (XP - XN) + Acm (XP + XN) / 2. With an ideal op-amp and no parasitics it is exactly
+Cin/Cf. The corners read:
+
+* high-pass: f_hp = G_XN / (2 pi Cf), where G_XN is the leak across Cf- (the XP side's lies
+  C_XP/Cf times lower);
+* upper: f_up = GBW Cf / (Cin + Cf + Cp), with GBW = |A(1 kHz)| x 1 kHz.
+
+The input noise density is the op-amp's times the noise factor (Cin + Cf + Cp)/Cin, the 4kTG
+of both leaks referred to the input as sqrt(4kTG) / (2 pi f Cin), and both leads' 4kT Re(Z).
+Unlike .noise and the noise bench's junction estimate, this carries the whole conductance of
+the pseudo-resistors. The offset is the op-amp's, since every DC path on XN lands on OUT.
+CMRR comes from the same node equations with both inputs driven together. THD integrates the
+XP and XN charge balance in time, with the op-amp's static transfer and the leaks' measured
+current against voltage, and takes harmonics 2 to 10 of the last of 20 periods.
+
+The model agrees with the extracted channel within 0.004 dB at every corner (row
+``model_agreement``, R3). The first version read 0.05 dB high because it left out the 3.7 fF
+of S-'s drain junction across Cf- (see the failure log).
+
+.. include:: model_records.rst
+
+The THD figure of 1.58 % at ff for 5 mVpp misses the 1 % stretch row. At 85 C the
+pseudo-resistor conducts 0.2 pA at -125 mV and 3.7 pA at +125 mV, and at 10 Hz its current
+is not small against Cf's, so the output is distorted. At 20 mVpp (0.5 V across each
+pseudo-resistor) it reaches 7 % even at tt.
+
+The planted bias fault (every bias resistor segment at L = 3.6 instead of 36 um) runs the
+analog blocks at 70.8 uA, which the ``active_current`` row catches. In the model at tt it
+moves the upper corner from 3.32 to 23.1 kHz, the input noise from 3.66 to 4.17 uVrms and
+CMRR from 79.3 to 65.9 dB.
+
+.. image:: figures/model.png
+
+.. image:: figures/noise_density.png
+
 Noise
 -----
 
 ngspice's junctions are silent in .noise, so the noise bench prints the 4kTG noise of the
 junctions on XP and XN beside its .noise figure. It is negligible at tt and ss, and at ff it
-is 2.75 uVrms, which brings the channel from 3.79 to 4.69 uVrms against the 8 uVrms limit.
-The estimate assumes each junction at zero bias with the conductance of the operating point.
+is 2.52 uVrms, which brings the channel from 4.00 to 4.73 uVrms against the 8 uVrms limit
+(R3). The estimate assumes each junction at zero bias with the conductance of the operating
+point. The model, which carries the whole leak conductance on XP and XN, gives 4.68 uVrms at
+ff (M1).
+
+Rows
+----
+
+Every row of the locked limits, in R3, with the source of its figure. "Extracted core" means
+the op-amp and the array from their Magic extractions with the other blocks as schematics.
+Mismatch rows are at tt over 30 samples, and rows judged at one corner show it alone.
+
+.. csv-table::
+   :header: "Row", "Limit", "tt", "ss", "ff", "Source", "Status"
+   :widths: 22, 10, 9, 9, 9, 14, 12
+
+   "gain (dB)", "33.5 to 34.5", "33.861", "33.859", "33.859", "extracted core", "met"
+   "noise, .noise (uVrms)", "at most 8", "3.78", "3.66", "4.00", "extracted core", "met"
+   "cmrr, worst of 30 (dB)", "at least 60", "69.8", "", "", "extracted core", "met"
+   "offset, worst of 30 (mV)", "-8 to 8", "-2.07", "", "", "extracted core", "met"
+   "active_current (uA)", "at most 24", "7.09", "", "", "extracted core", "met"
+   "powerdown_current (nA)", "at most 100", "0.013", "0.0001", "2.51", "extracted core", "met"
+   "ready_time (ms)", "at most 2", "1.630", "1.630", "1.630", "extracted core, RTL", "met"
+   "ready_settled (mV)", "at most 5", "0.083", "0.025", "0.213", "extracted core, RTL", "met"
+   "disabled_output (mV)", "at most 5", "0.00005", "0.000001", "0.0099", "extracted core, RTL", "met"
+   "upper_corner (Hz)", "at least 500", "3146", "2341", "4216", "extracted core", "met"
+   "function_typical (dB)", "33.5 to 34.5", "33.864", "", "", "extracted core, RTL", "met"
+   "function (dB)", "33.5 to 34.5", "33.864", "33.865", "33.807", "extracted core, RTL", "met"
+   "amplifier_phase_margin (deg)", "at least 45", "91.3", "91.3", "91.2", "extracted core", "met"
+   "settle_phase_margin (deg)", "at least 45", "76.6", "80.1", "72.6", "extracted core", "met"
+   "bias_startup (us)", "at most 100", "0.23", "0.28", "0.20", "schematic", "met"
+   "model_agreement (dB)", "at most 0.3", "0.003", "0.002", "0.004", "model, extracted core", "met"
+   "sequencer_bench (failures)", "0", "0", "", "", "RTL, Verilator", "met"
+   "sequencer_reset (unknown outputs)", "0", "0", "", "", "RTL, Icarus", "met"
+   "flow_setup_slack (ns)", "at least 0", "24410", "", "", "routed sequencer, slow", "met"
+   "flow_hold_slack (ns)", "at least 0", "0.10", "", "", "routed sequencer, fast", "met"
+   "flow_violations", "0", "0", "", "", "routed sequencer", "met"
+   "highpass_corner (Hz, stretch)", "at most 1", "0.0026", "0.00034", "1.001", "extracted core", "missed at ff"
+   "model_thd (%, stretch)", "at most 1", "0.063", "0.0017", "1.58", "model", "missed at ff"
+   "offset_dc_gain, every sample", "0.95 to 1.05", "0.9996 to 1.0003", "", "", "extracted core", "met"
+   "gmin_shift (%)", "at most 5", "", "", "0.054", "extracted core", "met"
+   "function_trough (dB)", "33.5 to 34.5", "", "33.857", "", "extracted core, RTL", "met"
+   "function_release (dB)", "33.5 to 34.5", "33.835", "33.857", "32.489", "extracted core, RTL", "missed at ff, open"
+   "pseudoresistor_zero_bias (Tohm)", "at least 1", "97.8", "989", "0.266", "schematic", "missed at ff, open"
+   "pseudoresistor_forward (Tohm)", "at least 1", "18.6", "915", "0.064", "schematic", "missed at ff, open"
+   "pseudoresistor_reverse (Tohm)", "at least 1", "247", "996", "0.698", "schematic", "missed at ff, open"
+   "settle_switch (kohm)", "at most 8", "1.81", "7.28", "1.15", "schematic", "met"
+   "bias_ramp_start (uA)", "at least 0.25", "0.522", "0.396", "0.707", "schematic", "met"
+   "capacitor_ratio_plus", "49.9 to 50.1", "50.020", "50.018", "50.023", "extracted array", "met"
+   "capacitor_ratio_minus", "49.9 to 50.1", "50.016", "50.014", "50.018", "extracted array", "met"
+   "opamp_window_low (dB)", "at least -6", "0.18", "0.28", "0.13", "extracted op-amp", "met"
+   "opamp_window_high (dB)", "at least -6", "-0.26", "-0.54", "-0.16", "extracted op-amp", "met"
+   "opamp_noise_budget (uVrms)", "at most 5.2", "3.45", "3.37", "3.64", "extracted op-amp", "met"
+   "opamp_gain_1khz (dB), drawn op-amp alone", "42 to 48", "44.46", "44.00", "44.67", "extracted op-amp", "met, SIGNOFF PASS"
+   "xp_xn_imbalance (fF), drawn array alone", "at most 20", "0.18", "0.18", "0.18", "extracted array", "met, SIGNOFF PASS"
+
+The four rows still open are out of reach of the present pseudo-resistor and switch
+junctions at 85 C. Each has three recorded attempts (Pseudo-resistor, attempts 1 to 3, and
+Function at every release phase, attempts 1 to 3), and each stays in the pending list with
+its best figure.
 
 Figures
 -------
 
-The figures are drawn by ``scripts/plot_datasheet.py`` from fresh bench runs
-(``make plots``, 2026-12-25, at commit d92f249).
+The figures are drawn by ``scripts/plot_datasheet.py`` from fresh runs (P1): the ``ac``,
+``stability``, ``wake`` and ``channel`` benches at tt, and the model bench at every corner
+(M1).
 
 .. image:: figures/passband.png
 
@@ -265,3 +486,4 @@ nodes and the op-amp's recovery, and they die out well before READY.
 The whole channel with the 2 mVpp tone, 0.3 V of electrode offset and 200 mVpp of 50 Hz
 common mode. OUT starts from VREF at the release, so it carries the tone's value at that
 instant as an offset, which the high-pass corner removes over minutes at tt.
+

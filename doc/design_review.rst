@@ -72,8 +72,9 @@ The status column says what the named run shows today.
      - minor
      - EN low during power-up is a requirement of the macro. Unused state codes decode to OFF, and
        every flop resets to zero, which is OFF.
-     - Icarus reset test and a Verilator bench from every unused state code
-     - Decode and reset built. The Icarus reset test and the Verilator bench are not written yet (listed).
+     - Icarus reset test from EN low at power-up (row ``sequencer_reset``); Verilator bench from every
+       state code and count (row ``sequencer_bench``)
+     - Met in R3: no unknown output after reset, 0 failures in the bench.
    * - P1
      - The drawn array could carry 100 fF more on XN than on XP. CMRR then falls to about 52 dB while
        gain and noise on the extracted core and CMRR on the schematic all pass.
@@ -139,6 +140,17 @@ named runs show now:
        OUT printed beside the gain (``mains_out_mv``, ``mains_second_out_mv``).
      - ``channel``
      - Fixed. 0.55 mV at 50 Hz on OUT at tt, 5 to 6 mV at ff with the release at a trough.
+   * - C6
+     - The sequencer's 6-bit count is never range-checked. From BIAS with a count of 63 (an upset,
+       or EN high while VDDD rises) READY comes 2.81 ms after the supply.
+     - minor
+     - Only the pairs of state and count that the sequence holds are decoded. Every other pair,
+       the unused codes 5 to 7 included, goes to OFF on the next edge, and the sequence starts
+       again from BIAS if EN is still high.
+     - Verilator bench ``sequencer`` from every state code, count, synchroniser value and
+       SETTLE_COUNT (row ``sequencer_bench``); planted fault ``settle_bound_off_by_one``
+     - Fixed. The bench reads 0 failures in R3, 656,006 on the RTL before the fix and 1,400
+       with the planted fault.
 
 Review of the changed plan
 --------------------------
@@ -182,8 +194,9 @@ small decks of its own. Its findings:
      - minor
      - Carry the whole small-signal conductance of each pseudo-resistor in the labelled estimate
        and in the model.
-     - ``noise`` bench estimate
-     - Open. The estimate still covers the junctions only; listed for the model's noise term.
+     - ``noise`` bench estimate; the model's noise term
+     - The model carries 4kTG of the whole leak on XP and XN (pseudo-resistor and open switch):
+       4.68 uVrms at ff in R3. The ``noise`` bench estimate still covers the junctions only.
    * - V4
      - The pseudo-resistor's own XP and XN junctions stay on VREF and OUT and still rectify, so the
        change leaves 0.15 dB of loss against a 0.1 dB budget.

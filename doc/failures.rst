@@ -124,3 +124,35 @@ The channel bench first took its 100 Hz DFT from the whole record multiplied by 
 window, which let the 0.6 V electrode offset and the output's reset step leak into the
 tone bin and read 32.9 dB against 33.9 dB. It now takes exactly 10,000 samples of the
 2 us grid, removes their mean, and agrees with a NumPy DFT of the same record.
+
+Model 0.05 dB above the channel
+-------------------------------
+The first model read the midband gain 0.044 to 0.050 dB above the extracted channel at
+every corner, and the error was flat from the high-pass corner to 1 kHz, so Cf was too
+small in the model. The open fast-settle switch S- has its drain on XN and its n-well on
+OUT, and that junction puts 3.7 fF across Cf- (0.5 % of it). The leak blocks now report
+the capacitance across each leak beside its conductance, and the model adds it to Cf. The
+error fell to 0.004 dB.
+
+Sequencer count not range-checked
+---------------------------------
+A count above its state's length, after an upset or with EN high while VDDD rises, was
+counted down from where it stood. From BIAS with a count of 63 the wake-up took 2.81 ms.
+Only the pairs of state and count that the sequence holds are decoded now, and every other
+pair goes to OFF on the next edge.
+
+Unused state codes lost in synthesis
+------------------------------------
+Yosys's default synthesis recodes the sequencer's state one-hot over the reachable states
+only, so the return of codes 5 to 7 to OFF was gone from the gates, while every RTL
+simulation still showed it. The flow synthesises with -nofsm, and the state register
+carries fsm_encoding = "none" for any other Yosys script.
+
+Distortion at ff and 85 C (stretch, open)
+-----------------------------------------
+On the model a 5 mVpp, 10 Hz input gives 1.58 % THD at ff_85C_1v98, against 0.06 % at tt.
+OUT swings 125 mV about VREF, which puts about 60 mV on each pseudo-resistor device. At
+85 C the stack conducts 0.2 pA at -125 mV and 3.7 pA at +125 mV, so the current through it
+is far from linear, and at 10 Hz its impedance is not small against Cf's. A pseudo-resistor
+that is linear over 125 mV at 85 C is the same problem as the open C1 and pseudo-resistor
+rows. The row is a stretch row and gates nothing.

@@ -35,6 +35,14 @@ def run_folder(bench, suffix=""):
     return RUNS / f"zapcap.sim.{bench}" / "spec" / bench / f"{CORNER}{suffix}"
 
 
+def save(figure, axes, title, name):
+    for axis in axes:
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(FIGURES / name, dpi=80)
+
+
 def records():
     if not RECORDS.is_file():
         raise FileNotFoundError(f"{RECORDS}: run `make model-records` first")
@@ -50,11 +58,8 @@ def passband(corners):
     axis.set_ylim(0, 40)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("OUT / (INP - INN) (dB)")
-    axis.grid(True, which="both", alpha=0.3)
     axis.legend(loc="lower center")
-    axis.set_title(f"Passband ({SOURCE})")
-    figure.tight_layout()
-    figure.savefig(FIGURES / "passband.png", dpi=80)
+    save(figure, [axis], f"Passband ({SOURCE})", "passband.png")
 
 
 def model_against_transistors(corners):
@@ -75,11 +80,7 @@ def model_against_transistors(corners):
     error.axhspan(-0.3, 0.3, color="green", alpha=0.08)
     error.set_ylabel("model - transistors (dB)")
     error.set_xlabel("frequency (Hz)")
-    for axis in (gain, error):
-        axis.grid(True, which="both", alpha=0.3)
-    gain.set_title(f"Model against the channel ({SOURCE})")
-    figure.tight_layout()
-    figure.savefig(FIGURES / "model.png", dpi=80)
+    save(figure, [gain, error], f"Model against the channel ({SOURCE})", "model.png")
 
 
 def noise_density(corners):
@@ -92,11 +93,8 @@ def noise_density(corners):
     axis.axvspan(0.5, 500, color="grey", alpha=0.08)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
-    axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
-    axis.set_title(f"Input noise density, model ({SOURCE})")
-    figure.tight_layout()
-    figure.savefig(FIGURES / "noise_density.png", dpi=80)
+    save(figure, [axis], f"Input noise density, model ({SOURCE})", "noise_density.png")
 
 
 def loop_gain():
@@ -111,11 +109,8 @@ def loop_gain():
     magnitude.legend()
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    for axis in (magnitude, phase):
-        axis.grid(True, which="both", alpha=0.3)
-    magnitude.set_title(f"Loop gain at tt_27C_1v80 (stability bench, {SOURCE})")
-    figure.tight_layout()
-    figure.savefig(FIGURES / "loop_gain.png", dpi=80)
+    save(figure, [magnitude, phase], f"Loop gain at tt_27C_1v80 (stability bench, {SOURCE})",
+         "loop_gain.png")
 
 
 def wake():
@@ -131,11 +126,7 @@ def wake():
     ready.plot(1e3 * time, values[:, 3], label="READY, count 15")
     ready.set_ylabel("READY (V)")
     ready.set_xlabel("time (ms); EN rises at 0.3 ms with +/-0.3 V electrode offset")
-    for axis in (output, ready):
-        axis.grid(True, alpha=0.3)
-    output.set_title(f"Wake-up at tt_27C_1v80 (wake bench, {SOURCE})")
-    figure.tight_layout()
-    figure.savefig(FIGURES / "wake.png", dpi=80)
+    save(figure, [output, ready], f"Wake-up at tt_27C_1v80 (wake bench, {SOURCE})", "wake.png")
 
 
 def channel():
@@ -146,10 +137,7 @@ def channel():
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("mV")
     axis.legend(loc="lower right")
-    axis.grid(True, alpha=0.3)
-    axis.set_title(f"Whole channel at tt_27C_1v80 (channel bench, {SOURCE})")
-    figure.tight_layout()
-    figure.savefig(FIGURES / "channel.png", dpi=80)
+    save(figure, [axis], f"Whole channel at tt_27C_1v80 (channel bench, {SOURCE})", "channel.png")
 
 
 def main():

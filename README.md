@@ -25,13 +25,14 @@ times it.
 
 ## Results
 
-All figures come from run R2: `signoff run` of each configuration in `signoff/` on
-2026-12-25 at commit 64007ee. The op-amp and the capacitor array are simulated from their
-Magic extractions (drawn core). The pseudo-resistors, switches, bias and switch drivers are
-still schematics with junction areas and estimated wire loads, so signoff labels every channel
-figure "on the schematic". Corners: tt_27C_1v80, ss_m20C_1v62 (ss, -20 C, 1.62 V, res and cap
-high) and ff_85C_1v98 (ff, 85 C, 1.98 V, res and cap low). Mismatch rows take 30 fixed-seed
-samples at tt_27C_1v80.
+Figures come from run R3: `signoff run` of `signoff/zapcap.toml` on 2026-12-25 at commit
+b1d0ad3, and of the two drawn blocks' configurations on the same sources. The op-amp and
+the capacitor array are simulated from their Magic extractions ("extracted core" below).
+The pseudo-resistors, switches, bias and switch drivers are schematics with junction areas
+and estimated wire loads, so signoff labels every channel figure "on the schematic".
+Corners: tt_27C_1v80, ss_m20C_1v62 (ss, -20 C, 1.62 V, res and cap high) and ff_85C_1v98
+(ff, 85 C, 1.98 V, res and cap low). Mismatch rows take 30 fixed-seed samples at
+tt_27C_1v80. The datasheet has every row with its source.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -45,30 +46,25 @@ samples at tt_27C_1v80.
 | OUT from VREF for 1 ms after ready (mV) | at most 5 | 0.08 | 0.02 | 0.21 | extracted core, sequencer | met |
 | OUT from VREF while disabled (mV) | at most 5 | 0.00005 | 0.000001 | 0.0099 | extracted core, sequencer | met |
 | Upper -3 dB corner (Hz) | at least 500 | 3146 | 2341 | 4216 | extracted core | met |
-| Whole channel, tone gain, release at a crest (dB) | 33.5 to 34.5 | 33.864 | 33.865 | 33.807 | extracted core, sequencer | met (function_typical and function) |
+| Whole channel, tone gain, release at a crest (dB) | 33.5 to 34.5 | 33.864 | 33.865 | 33.807 | extracted core, sequencer | met |
 | Amplifier-mode phase margin (deg) | at least 45 | 91.3 | 91.3 | 91.2 | extracted core | met |
 | Fast-settle phase margin (deg) | at least 45 | 76.6 | 80.1 | 72.6 | extracted core | met |
 | Bias start-up (us) | at most 100 | 0.23 | 0.28 | 0.20 | schematic | met |
-| High-pass corner (Hz, stretch) | at most 1 | 0.0026 | 0.00034 | 1.001 | extracted core | missed at ff (stretch); the tt and ss figures are ngspice's gmin, not the devices' (the corner moves 52 to 90 % with gmin there) |
-| Model agreement, THD, sequencer bench, reset test, flow | | | | | | not built yet |
+| Model against the extracted core, midband gain (dB) | at most 0.3 | 0.003 | 0.002 | 0.004 | model, extracted core | met |
+| Sequencer bench failures, reset-test unknown outputs | 0 | 0, 0 | | | RTL (Verilator, Icarus) | met |
+| Flow setup slack, slow / hold slack, fast (ns) | at least 0 | 24410 / 0.10 | | | routed sequencer | met |
+| Flow detailed-route violations | 0 | 0 | | | routed sequencer | met |
+| High-pass corner (Hz, stretch) | at most 1 | 0.0026 | 0.00034 | 1.001 | extracted core | missed at ff (stretch); the tt and ss figures are ngspice's gmin, not the devices' |
+| THD at 5 mVpp, 10 Hz (%, stretch) | at most 1 | 0.063 | 0.0017 | 1.58 | model | missed at ff (stretch) |
 
-The project's own rows, from the design reviews, in the same run:
+The project's own rows from the design reviews are in the datasheet's Rows section. Of
+these, the tone gain with the release at -90 deg (32.49 dB at ff against 33.5) and the
+pseudo-resistor at ff (0.27 Tohm at 0 V against 1 Tohm) are out of reach after three
+recorded attempts each.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Tone gain, release at -90, -45 and 0 deg (dB) | 33.5 to 34.5 | 32.489 | ff, -90 deg (33.835 or more at tt and ss) | missed, open after three attempts |
-| Tone gain, release at a common-mode trough (dB) | 33.5 to 34.5 | 33.857 | ss | met |
-| DC gain from VREF and offset to OUT, every sample | 0.95 to 1.05 | 0.9996 | tt, 30 samples | met |
-| High-pass corner move, gmin 1e-15 to 1e-16 (%) | at most 5 | 0.054 | ff | met |
-| Op-amp gain at VREF -/+ 180 mV against mid-rail (dB) | at least -6 | -0.54 | ss | met |
-| Op-amp noise alone, 0.5 to 500 Hz (uVrms) | at most 5.2 | 3.64 | ff | met |
-| Fast-settle switch on-resistance (kohm) | at most 8 | 7.28 | ss | met |
-| Bias current after a supply ramp with EN high (uA) | at least 0.25 | 0.396 | ss | met |
-| Cin/Cf of the extracted array, both sides | 49.9 to 50.1 | 50.023 | ff | met |
-| Pseudo-resistor at 0 V (Tohm) | at least 1 | 0.266 | ff | missed, open |
-| Pseudo-resistor, 50 mV per device, XP positive / negative (Tohm) | at least 1 | 0.064 / 0.698 | ff | missed, open |
-| Op-amp open-loop gain at 1 kHz, drawn op-amp alone (dB) | 42 to 48 | 44.0 to 44.7 | every corner | met, SIGNOFF PASS (DRC, LVS) |
-| XP/XN capacitance imbalance, drawn array alone (fF) | at most 20 | 0.18 | every corner | met, SIGNOFF PASS (DRC, LVS, planted XN detour caught at 66 fF) |
+Four planted faults are caught in R3: the Miller capacitor on N1 (settle phase margin), a
+bias resistor decimal slip (active current 70.8 uA), an off-by-one in the sequencer's settle
+bound (1,400 bench failures), and an XN detour in the drawn array (66 fF of imbalance).
 
 At 85 C the XP and XN junctions rectify the 50 Hz common mode. With the release at a trough
 5.4 mV of 50 Hz reaches OUT at ff (1.0 mV at tt) and the tone gain falls to 32.5 dB. The three
@@ -76,7 +72,7 @@ attempts at it are in `doc/attempts/`. Each block's shortest bench was also run 
 crossings outside the corners (`make crossings`, recorded in `doc/crossings.rst`).
 
 What is still open, and why, is listed in `signoff/pending`, which CI prints. `.ci/run`
-took 1 min 57 s on 8 cores from a clean clone with an empty HOME (commit 3a7dac6).
+took CI_TIME on 8 cores from a clean clone with an empty HOME (commit CI_COMMIT).
 
 ## Using it
 
@@ -89,11 +85,15 @@ Run the tests, then the sign-off of every configuration (this is what CI runs):
 
     make test
 
-`make plots` redraws the datasheet's figures in `doc/figures/` from fresh runs.
+`make plots` redraws the datasheet's figures in `doc/figures/` from fresh runs, after
+`make model-records` has rerun the model at the three corners and rewritten
+`doc/model_records.rst`. `make flow` runs the sequencer through the stock OpenROAD flow in
+`build/flow`, and `make sequencer-bench` and `make reset-test` run its logic benches.
 
 The build needs the tools of this machine's image: ngspice 45 with XSPICE and
-`vlnggen`, Verilator, xschem, Magic, Netgen and KLayout, the sky130A kit under `PDK_ROOT`
-(default `/opt/pdk`), Python 3 with pytest, and `signoff`. `signoff` is the project's sign-off tool and must be on the
+`vlnggen`, Verilator, Icarus Verilog, xschem, Magic, Netgen, KLayout, OpenROAD with
+Yosys and OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), the sky130A
+kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy and pytest, and `signoff`. `signoff` is the project's sign-off tool and must be on the
 path. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
@@ -101,12 +101,15 @@ everything that failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics; the array, bias and op-amp schematics are typed out by the script beside each |
+| `xschem/` | leaf cells as xschem schematics; only the capacitor array's is typed out, by the script beside it |
 | `layout/` | Magic Tcl scripts that draw the op-amp and the capacitor array from the kit's device generators |
 | `netlist/` | hand-written SPICE for the channel, the analog top and the sequencer's d_cosim block |
 | `rtl/` | the sequencer in SystemVerilog and its d_cosim wrappers |
+| `tb/` | the sequencer's Verilator bench and Icarus reset test |
+| `flow/` | the OpenROAD flow configuration, constraints and driver script of the sequencer |
+| `model/` | the channel's error and noise model, its block decks and its long records |
 | `benches/` | ngspice decks, one per bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `scripts/` | the junction-noise estimate, the datasheet's plots and the layout pictures |
+| `scripts/` | the junction-noise estimate, the flow's figures, the datasheet's plots and the layout pictures |
 | `tests/` | pytest of the scripts, planted faults and test inputs |
 | `doc/` | datasheet, design review, failure log and attempt records |
