@@ -22,7 +22,7 @@ build/xschem/%.spice: xschem/%.sch
 		-o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# Schematics typed out by their scripts
+# Schematic typed out by its script
 xschem/zapcap_capacitor_array.sch: xschem/zapcap_capacitor_array.py
 	$(PYTHON) $< > $@
 

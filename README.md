@@ -72,7 +72,7 @@ attempts at it are in `doc/attempts/`. Each block's shortest bench was also run 
 crossings outside the corners (`make crossings`, recorded in `doc/crossings.rst`).
 
 What is still open, and why, is listed in `signoff/pending`, which CI prints. `.ci/run`
-took CI_TIME on 8 cores from a clean clone with an empty HOME (commit CI_COMMIT).
+took 2 min 12 s on 8 cores from a clean clone with an empty HOME (commit 9a34dab).
 
 ## Using it
 
