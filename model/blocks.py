@@ -78,9 +78,17 @@ def read_table(path, columns):
 
 
 # Running
-def run_deck(deck, folder, extra=()):
-    """Copies a deck into the run folder and simulates it; any ngspice error voids it."""
+def run_deck(deck, folder, simulate=True):
+    """Copies a deck into the run folder and simulates it; any ngspice error voids it.
+
+    With simulate false, the log and results of an earlier run in the folder are read again.
+    """
     folder = Path(folder)
+    log_path = folder / (Path(deck).stem + ".log")
+    if not simulate:
+        if not log_path.is_file():
+            raise SimulationError(f"{folder} holds no run of {deck}")
+        return log_path.read_text()
     shutil.copy(DECKS / deck, folder / deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
@@ -90,7 +98,7 @@ def run_deck(deck, folder, extra=()):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck} timed out") from None
     log = result.stdout + result.stderr
-    (folder / (Path(deck).stem + ".log")).write_text(log)
+    log_path.write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*Error", line)]
     if result.returncode != 0 or errors:
         raise SimulationError(f"{deck}: exit {result.returncode}, {errors[:3]}")
@@ -98,9 +106,9 @@ def run_deck(deck, folder, extra=()):
 
 
 # Blocks
-def simulate_opamp(folder):
+def simulate_opamp(folder, simulate=True):
     folder = Path(folder)
-    log = run_deck("opamp.sp", folder)
+    log = run_deck("opamp.sp", folder, simulate)
     offset = read_figure(log, "offset_mv") * 1e-3
     inn_dc = read_figure(log, "inn_dc")
     differential = read_table(folder / "opamp_differential.txt", ["frequency", "v(OUT)"])
@@ -117,12 +125,13 @@ def simulate_opamp(folder):
     gain_dc = abs(differential["v(OUT)"][0])
     span = 1.4 / gain_dc
     step = span / 200
-    (folder / "transfer.param").write_text(
-        f".param inn_dc={inn_dc:.9g}\n"
-        f".csparam sweep_start={-span - step:.6e}\n"
-        f".csparam sweep_stop={span:.6e}\n"
-        f".csparam sweep_step={step:.6e}\n")
-    run_deck("opamp_transfer.sp", folder)
+    if simulate:
+        (folder / "transfer.param").write_text(
+            f".param inn_dc={inn_dc:.9g}\n"
+            f".csparam sweep_start={-span - step:.6e}\n"
+            f".csparam sweep_stop={span:.6e}\n"
+            f".csparam sweep_step={step:.6e}\n")
+    run_deck("opamp_transfer.sp", folder, simulate)
     transfer = read_table(folder / "opamp_transfer.txt", ["v-sweep", "v(OUT)"])
     error = transfer["v-sweep"].real[1:]
     out = transfer["v(OUT)"].real[1:]
@@ -134,9 +143,9 @@ def simulate_opamp(folder):
                  offset=offset, transfer_input=error, transfer_output=out - out_at_rest)
 
 
-def simulate_array(folder):
+def simulate_array(folder, simulate=True):
     folder = Path(folder)
-    run_deck("array.sp", folder)
+    run_deck("array.sp", folder, simulate)
     currents = [f"i({source})" for source in ARRAY_SOURCES]
     matrix = np.empty((len(TERMINALS), len(TERMINALS)))
     for row, source in enumerate(ARRAY_SOURCES):
@@ -151,35 +160,35 @@ def simulate_array(folder):
     return CapacitorArray(matrix)
 
 
-def simulate_leaks(folder):
+def simulate_leaks(folder, simulate=True):
     folder = Path(folder)
-    def conductance(log, name, table, current):
+
+    def leak(log, name, current):
+        table = read_table(folder / f"{name}_iv.txt", ["v-sweep", current])
         return Conductance(table["v-sweep"].real[1:], table[current].real[1:],
                            read_figure(log, f"{name}_siemens"), read_figure(log, f"{name}_farads"))
 
-    log = run_deck("pseudoresistor.sp", folder)
-    resistor = conductance(log, "pseudoresistor",
-                           read_table(folder / "pseudoresistor_iv.txt", ["v-sweep", "-i(va)"]), "-i(va)")
-    log = run_deck("switch.sp", folder)
-    plus = conductance(log, "switch_plus",
-                       read_table(folder / "switch_plus_iv.txt", ["v-sweep", "-i(vxp)"]), "-i(vxp)")
-    minus = conductance(log, "switch_minus",
-                        read_table(folder / "switch_minus_iv.txt", ["v-sweep", "-i(vxn)"]), "-i(vxn)")
+    log = run_deck("pseudoresistor.sp", folder, simulate)
+    resistor = leak(log, "pseudoresistor", "-i(va)")
+    log = run_deck("switch.sp", folder, simulate)
+    plus = leak(log, "switch_plus", "-i(vxp)")
+    minus = leak(log, "switch_minus", "-i(vxn)")
     return resistor + plus, resistor + minus
 
 
-def simulate_channel(folder):
+def simulate_channel(folder, simulate=True):
     folder = Path(folder)
-    shutil.copy(ROOT / "netlist" / "zapcap_channel.spice", folder / "channel.spice")
-    log = run_deck("channel.sp", folder)
+    if simulate:
+        shutil.copy(ROOT / "netlist" / "zapcap_channel.spice", folder / "channel.spice")
+    log = run_deck("channel.sp", folder, simulate)
     response = read_table(folder / "channel_response.txt", ["frequency", "response"])
     return read_figure(log, "channel_gain_db"), response["frequency"].real, response["response"]
 
 
-def build_channel(folder, temperature_c):
-    opamp = simulate_opamp(folder)
-    array = simulate_array(folder)
-    leak_plus, leak_minus = simulate_leaks(folder)
+def build_channel(folder, temperature_c, simulate=True):
+    opamp = simulate_opamp(folder, simulate)
+    array = simulate_array(folder, simulate)
+    leak_plus, leak_minus = simulate_leaks(folder, simulate)
     return Channel(opamp, array, leak_plus, leak_minus, temperature=temperature_c + 273.15)
 
 

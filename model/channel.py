@@ -1,6 +1,7 @@
 """ZAPCAP channel error and noise model."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
+from functools import cached_property
 
 import numpy as np
 
@@ -20,10 +21,10 @@ class OpAmp:
     input_capacitance: float
     noise_frequency: np.ndarray
     noise_density: np.ndarray
-    offset: float = 0.0
+    offset: float
     # Static transfer about the operating point: differential input against OUT's move
-    transfer_input: np.ndarray = field(default_factory=lambda: np.array([-1.0, 1.0]))
-    transfer_output: np.ndarray = field(default_factory=lambda: np.array([-1e6, 1e6]))
+    transfer_input: np.ndarray
+    transfer_output: np.ndarray
 
     def open_loop(self, frequency):
         return _log_interpolate(self.frequency, self.gain, frequency)
@@ -110,19 +111,18 @@ class Channel:
     lead_capacitance: float = 10e-9
 
     # Capacitances
-    def coupling(self, first, second):
-        """Capacitance between two nodes: the array's, and the leak's own across Cf."""
-        pair = {first, second}
-        extra = 0.0
-        if pair == {"XP", "VREF"}:
-            extra = self.leak_plus.capacitance
-        elif pair == {"XN", "OUT"}:
-            extra = self.leak_minus.capacitance
-        return self.array.between(first, second) + extra
-
-    def node_capacitance(self, node):
-        leak = self.leak_plus if node == "XP" else self.leak_minus
-        return self.array.total(node) + leak.capacitance + self.opamp.input_capacitance
+    @cached_property
+    def capacitance(self):
+        """The array's matrix with the op-amp's input on XP and XN and each leak's own
+        capacitance across Cf+ and Cf-."""
+        matrix = self.array.capacitance.copy()
+        for node, far_end, leak in (("XP", "VREF", self.leak_plus), ("XN", "OUT", self.leak_minus)):
+            i, j = TERMINALS.index(node), TERMINALS.index(far_end)
+            matrix[i, i] += leak.capacitance + self.opamp.input_capacitance
+            matrix[j, j] += leak.capacitance
+            matrix[i, j] -= leak.capacitance
+            matrix[j, i] -= leak.capacitance
+        return CapacitorArray(matrix)
 
     @property
     def input_capacitance(self):
@@ -130,12 +130,12 @@ class Channel:
 
     @property
     def feedback_capacitance(self):
-        return self.coupling("XN", "OUT")
+        return self.capacitance.between("XN", "OUT")
 
     @property
     def parasitic_capacitance(self):
         # everything else on XN, the op-amp's input included
-        return self.node_capacitance("XN") - self.input_capacitance - self.feedback_capacitance
+        return self.capacitance.total("XN") - self.input_capacitance - self.feedback_capacitance
 
     @property
     def feedback_factor(self):
@@ -152,7 +152,7 @@ class Channel:
         """OUT for the given input drives, from the node equations of XP, XN and the op-amp."""
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
         s = 2j * np.pi * frequency
-        c = self.coupling
+        c = self.capacitance.between
         gain = self.opamp.open_loop(frequency)
         common = self.opamp.common_mode(frequency)
         g_plus = self.leak_plus.zero_bias
@@ -162,8 +162,8 @@ class Channel:
             # XP: its own capacitance and leak to VREF, coupled to XN, OUT and both inputs
             # XN: the same, with the leak to OUT
             # op-amp: OUT = A (XP - XN) + Acm (XP + XN) / 2
-            y_xp = s[k] * self.node_capacitance("XP") + g_plus
-            y_xn = s[k] * self.node_capacitance("XN") + g_minus
+            y_xp = s[k] * self.capacitance.total("XP") + g_plus
+            y_xn = s[k] * self.capacitance.total("XN") + g_minus
             matrix = np.array([
                 [y_xp, -s[k] * c("XP", "XN"), -s[k] * c("XP", "OUT")],
                 [-s[k] * c("XN", "XP"), y_xn, -s[k] * c("XN", "OUT") - g_minus],
@@ -228,9 +228,9 @@ class Channel:
         The op-amp is taken as its static transfer, so the frequency must lie well below its
         dominant pole, and the leaks follow their measured current against voltage.
         """
-        c = self.coupling
-        c_xp = self.node_capacitance("XP")
-        c_xn = self.node_capacitance("XN")
+        c = self.capacitance.between
+        c_xp = self.capacitance.total("XP")
+        c_xn = self.capacitance.total("XN")
         c_xp_xn, c_xp_out, c_xn_out = c("XP", "XN"), c("XP", "OUT"), c("XN", "OUT")
         drive_xp = c("XP", "INP") - c("XP", "INN")
         drive_xn = c("XN", "INP") - c("XN", "INN")

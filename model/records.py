@@ -15,8 +15,9 @@ THD_LIMIT_PCT = 1.0
 
 
 def corner_record(folder, temperature):
-    channel = build_channel(folder, temperature)
-    channel_gain_db, frequency, response = simulate_channel(folder)
+    # The block runs are the ones that signoff's model bench has just made in this folder.
+    channel = build_channel(folder, temperature, simulate=False)
+    channel_gain_db, frequency, response = simulate_channel(folder, simulate=False)
     noise_frequency = np.geomspace(0.1, 1e4, 121)
     density = channel.noise_density(noise_frequency)
     opamp_part = channel.opamp.input_noise(noise_frequency) * channel.noise_factor

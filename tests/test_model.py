@@ -40,7 +40,7 @@ def opamp(gain=1e12, gbw=None, noise=10e-9, common=0.0, input_capacitance=0.0):
     return OpAmp(frequency=frequency, gain=response,
                  common_gain=np.full(frequency.size, common, dtype=complex),
                  input_capacitance=input_capacitance,
-                 noise_frequency=frequency, noise_density=np.full(frequency.size, noise),
+                 noise_frequency=frequency, noise_density=np.full(frequency.size, noise), offset=0.0,
                  transfer_input=np.array([-1.0, 1.0]), transfer_output=np.array([-gain, gain]))
 
 
@@ -199,13 +199,9 @@ def write_array_currents(folder, matrix, frequency=100.0):
 
 
 def read_array(folder):
-    import model.blocks as blocks
-    original = blocks.run_deck
-    blocks.run_deck = lambda deck, where, extra=(): ""
-    try:
-        return simulate_array(folder)
-    finally:
-        blocks.run_deck = original
+    # the results of an earlier run, read again without ngspice
+    (folder / "array.log").write_text("")
+    return simulate_array(folder, simulate=False)
 
 
 def test_array_matrix_read_from_simulated_currents(tmp_path):
@@ -224,6 +220,11 @@ def test_array_matrix_read_from_simulated_currents(tmp_path):
 def test_missing_array_result_fails(tmp_path):
     with pytest.raises(SimulationError):
         read_array(tmp_path)
+
+
+def test_array_with_no_run_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        simulate_array(tmp_path, simulate=False)
 
 
 def test_array_at_another_frequency_fails(tmp_path):
