@@ -94,6 +94,13 @@ signoff: all
 	@echo "Open items (signoff/pending):"; cat signoff/pending; echo
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# One signoff sim of a bench outside CI: config, bench, corner, run folder, extra options.
+# signoff sim exits non-zero on any missed row (at tt, gmin_shift, which is held at ff only),
+# which is a result here, so a bench that printed no figures is the failure. The log lands
+# beside the run folder, as FOLDER.BENCH.log.
+bench_run = signoff sim $(1) $(2) --corner $(3) --out $(4) $(5) > $(4).$(2).log 2>&1; \
+	grep -q "^$(2) $(3)" $(4).$(2).log || { tail -5 $(4).$(2).log; exit 1; }
+
 # Whole channel at typical, and the datasheet's figures
 channel: all
 	signoff sim signoff/zapcap.toml channel --corner tt_27C_1v80
@@ -107,24 +114,18 @@ CROSSING_BENCHES := pseudoresistor switch array bias startup opamp ac noise stab
 crossings: all $(CROSSINGS:%=build/crossings/%.txt)
 	@cat $(CROSSINGS:%=build/crossings/%.txt)
 
-# signoff sim exits non-zero on a missed row, which is a result here; a bench that printed
-# no figures is the failure.
 build/crossings/%.txt:
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 		at=""; [ $$bench = channel ] && at="--at release_phase=-90"; \
-		signoff sim signoff/crossings/zapcap_crossings.toml $$bench --corner $* --out build/crossings/$* $$at \
-			> build/crossings/$*.$$bench.log 2>&1; \
-		grep -q "^$$bench $*" build/crossings/$*.$$bench.log || { tail -5 build/crossings/$*.$$bench.log; exit 1; }; \
+		$(call bench_run,signoff/crossings/zapcap_crossings.toml,$$bench,$*,build/crossings/$*,$$at); \
 		grep -h "^row\|^$$bench " build/crossings/$*.$$bench.log; done > $@.part
 	@mv $@.part $@
 
-# signoff sim exits non-zero when any row misses at tt (gmin_shift is held at ff only), so
-# a bench that printed no figures is the failure.
 plots: all model-records
+	@mkdir -p build/plots
 	@for bench in ac stability wake channel; do \
-		signoff sim signoff/zapcap.toml $$bench --corner tt_27C_1v80 > build/plots.$$bench.log 2>&1; \
-		grep -q "^$$bench tt_27C_1v80" build/plots.$$bench.log || { tail -5 build/plots.$$bench.log; exit 1; }; \
+		$(call bench_run,signoff/zapcap.toml,$$bench,tt_27C_1v80,build/plots/$$bench,); \
 	done
 	$(PYTHON) scripts/plot_datasheet.py
 	$(PYTHON_EXE) scripts/plot_layout.py zapcap_opamp build/layout/zapcap_opamp.gds doc/figures/layout_opamp.png
@@ -132,8 +133,7 @@ plots: all model-records
 		doc/figures/layout_array.png
 
 # Model records at the three corners (outside CI)
-# Each corner's block simulations come from signoff's own model bench; signoff sim exits
-# non-zero when the stretch THD row misses, so a run that printed no figures is the failure.
+# The records read the block runs that signoff's own model bench leaves in build/model.
 MODEL_CORNERS := tt_27C_1v80 ss_m20C_1v62 ff_85C_1v98
 RUN ?= local
 
@@ -141,8 +141,6 @@ RUN ?= local
 model-records: all
 	@mkdir -p build/model
 	@for corner in $(MODEL_CORNERS); do \
-		signoff sim signoff/zapcap.toml model --corner $$corner --out build/model/$$corner \
-			> build/model/$$corner.log 2>&1; \
-		grep -q "^model $$corner" build/model/$$corner.log || { tail -5 build/model/$$corner.log; exit 1; }; \
+		$(call bench_run,signoff/zapcap.toml,model,$$corner,build/model/$$corner,); \
 	done
 	$(PYTHON) -m model.records build/model doc/model_records.rst "$(RUN)"

@@ -2,7 +2,7 @@
 """Draws the datasheet's figures from the runs of `make plots`.
 
 Each bench writes its curves with ngspice's wrdata into its run folder under
-build/signoff/zapcap.sim.BENCH/, as pairs of scale and value columns. The corner curves
+build/plots/BENCH/, as pairs of scale and value columns. The corner curves
 come from build/model/records.json, written by `make model-records`.
 """
 
@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
-RUNS = Path("build/signoff")
+RUNS = Path("build/plots")
 RECORDS = Path("build/model/records.json")
 FIGURES = Path("doc/figures")
 CORNER = "tt_27C_1v80"
@@ -32,7 +32,7 @@ def columns(path):
 
 
 def run_folder(bench, suffix=""):
-    return RUNS / f"zapcap.sim.{bench}" / "spec" / bench / f"{CORNER}{suffix}"
+    return RUNS / bench / "spec" / bench / f"{CORNER}{suffix}"
 
 
 def save(figure, axes, title, name):
