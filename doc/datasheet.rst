@@ -9,13 +9,18 @@ pseudo-resistor PR+ run from XP to VREF. OUT is single-ended about VREF and driv
 ADC's 2 pF sampling capacitor. A sequencer on the 32.768 kHz clock powers the channel up
 and raises READY 1.63 ms after EN.
 
-Figures come from these runs, all on 2026-12-25:
+Figures come from these runs, all on 2026-12-25, and most from R3:
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - What was run
+   * - R1
+     - ``signoff run signoff/zapcap.toml`` at commit d92f249, every block a schematic with
+       estimated wire loads (the design review's status column quotes it)
+   * - R2
+     - ``signoff run`` of every configuration at commit 64007ee, the first run on the drawn core
    * - R3
      - ``signoff run signoff/zapcap.toml`` at commit b1d0ad3, and ``signoff run`` of
        ``signoff/zapcap_opamp.toml`` and ``signoff/zapcap_capacitor_array.toml`` on the same
@@ -107,7 +112,8 @@ synchronises it, turns the bias on for 4 cycles with PARK still on, then release
 op-amp is a unity-gain follower of XP = VREF for 24 + SETTLE_COUNT cycles while Cin+ and
 Cin- charge to the electrode offsets through the leads. S+ and S- are identical and open
 on the same edge, so their charge cancels at OUT to first order. After 8 more cycles READY
-rises. Enable to ready is 1.18 ms with SETTLE_COUNT at 0 and 1.63 ms at 15.
+rises. Enable to ready is 1.18 ms with SETTLE_COUNT at 0 and 1.63 ms at 15 (``wake`` bench,
+R3 and P1).
 
 .. list-table:: Sequence
    :header-rows: 1
@@ -213,9 +219,9 @@ Bias
 ----
 
 A beta multiplier sets I = n UT ln K / R with K = 8 (eight nfet_01v8 units of W4/L2 against
-one) and R = 8 x 17.1 kohm of res_high_po. At tt, I R = 71 mV gives n = 1.33 and 0.52 uA.
-The current is proportional to absolute temperature, so the pair's gm and the GBW hold over
-temperature. It is 0.40 uA at ss and 0.71 uA at ff. Start-up is a ratioed detector (a 4x copy
+one) and R = 8 x 17.1 kohm of res_high_po. At tt the ``bias`` bench reads 0.52 uA (R3), so
+I R = 71 mV and n = 1.33. The current is proportional to absolute temperature, so the pair's
+gm and the GBW hold over temperature. It is 0.40 uA at ss and 0.71 uA at ff (R3). Start-up is a ratioed detector (a 4x copy
 of the core NMOS against a 0.1 uA hold-up) that pulls the mirror gate while the core is off
 and EN is high. It draws nothing in power-down.
 
@@ -242,11 +248,11 @@ Pseudo-resistors, switches and array
 
 Each pseudo-resistor is two back-to-back diode-connected pfet_01v8 (W0.84/L8, nf = 2) in
 one n-well tied to its low-impedance end. Every conductance on XP lands on VREF and every
-one on XN on OUT, so the DC gain from the op-amp's offset to OUT is 1.000 in all 30
-mismatch samples. At ff and 85 C the XP-side junction to the well, not the channel, sets
-the resistance at 0.27 Tohm, below the 1 Tohm that the high-pass corner and noise budget
-assumed. The high-pass corner there is 1.06 Hz, and the junction noise estimate is
-2.75 uVrms. The failure log has the details.
+one on XN on OUT, so the DC gain from the op-amp's offset to OUT is 0.9996 to 1.0003 in all
+30 mismatch samples (R3). At ff and 85 C the XP-side junction to the well, not the channel,
+sets the resistance at 0.27 Tohm, below the 1 Tohm that the high-pass corner and noise
+budget assumed. The high-pass corner there is 1.001 Hz, and the junction noise estimate is
+2.52 uVrms (R3). The failure log has the details.
 
 S+ and S- are single pfet_01v8_lvt devices, W11/L0.35 with XP or XN on the middle diffusion,
 their n-wells on VREF and OUT. The park gate is a minimum lvt transmission gate from OUT to
@@ -296,14 +302,16 @@ The op-amp's Miller capacitor, 7 x 2 units of 20 x 20 um, fills the bottom of th
 the two 150 um nulling resistors along its top edge. The input pair is a common centroid
 (ABBA over BAAB) with a dummy at every row end, and the mirror, second stage and bias units
 sit in rows to its right. Extraction adds 0.53 pF between OUT and NZ, mostly fringe of the
-kit's capacitor cells, which lowers the open-loop gain at 1 kHz by about 0.4 dB.
+kit's capacitor cells, which lowered the open-loop gain at 1 kHz by about 0.4 dB against the
+schematic (R2).
 
 In the array XP and XN run on two metal5 tracks a row, down four metal4 spines beside the
 centre line, to two pins at the bottom edge that face the op-amp. The XN wiring is the XP
-wiring mirrored, so the extracted totals agree within 0.2 fF. The tracks pass over the other
-net's top plates, which puts 0.84 pF between XP and XN, the same for both. The kit's
+wiring mirrored, so the extracted totals agree within 0.2 fF (R3). The tracks pass over the
+other net's top plates, which puts 0.84 pF between XP and XN, the same for both. The kit's
 extraction also counts 18.8 fF a unit from the top plate's metal4 to its own bottom plate,
-which raises Cin and Cf alike by 4.7 % and leaves the ratio at 50.02.
+which raises Cin and Cf alike by 4.7 % and leaves the ratio at 50.02 (R3). These figures
+were read from the extracted netlist of the R3 run.
 
 .. image:: figures/layout_opamp.png
 

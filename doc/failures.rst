@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while building the channel, with its cause and the fix taken.
-Entries that are still open say so.
+Entries that are still open say so. Figures come from the bench runs that found each
+failure, and a named run (R1, R2, R3, M1) is one of the datasheet's table of runs.
 
 Pseudo-resistor below 1 Tohm at ff and 85 C (open)
 ---------------------------------------------------
@@ -128,16 +129,17 @@ tone bin and read 32.9 dB against 33.9 dB. It now takes exactly 10,000 samples o
 Model 0.05 dB above the channel
 -------------------------------
 The first model read the midband gain 0.044 to 0.050 dB above the extracted channel at
-every corner, and the error was flat from the high-pass corner to 1 kHz, so Cf was too
+every corner (model bench before commit 2d4a216), and the error was flat from the high-pass corner to 1 kHz, so Cf was too
 small in the model. The open fast-settle switch S- has its drain on XN and its n-well on
 OUT, and that junction puts 3.7 fF across Cf- (0.5 % of it). The leak blocks now report
 the capacitance across each leak beside its conductance, and the model adds it to Cf. The
-error fell to 0.004 dB.
+error fell to 0.004 dB at most (R3).
 
 Sequencer count not range-checked
 ---------------------------------
 A count above its state's length, after an upset or with EN high while VDDD rises, was
-counted down from where it stood. From BIAS with a count of 63 the wake-up took 2.81 ms.
+counted down from where it stood. From BIAS with a count of 63 the wake-up took 2.81 ms
+(design review, C6).
 Only the pairs of state and count that the sequence holds are decoded now, and every other
 pair goes to OFF on the next edge.
 
@@ -150,7 +152,8 @@ carries fsm_encoding = "none" for any other Yosys script.
 
 Distortion at ff and 85 C (stretch, open)
 -----------------------------------------
-On the model a 5 mVpp, 10 Hz input gives 1.58 % THD at ff_85C_1v98, against 0.06 % at tt.
+On the model a 5 mVpp, 10 Hz input gives 1.58 % THD at ff_85C_1v98, against 0.06 % at tt
+(R3 and M1).
 OUT swings 125 mV about VREF, which puts about 60 mV on each pseudo-resistor device. At
 85 C the stack conducts 0.2 pA at -125 mV and 3.7 pA at +125 mV, so the current through it
 is far from linear, and at 10 Hz its impedance is not small against Cf's. A pseudo-resistor
