@@ -1,8 +1,7 @@
-# Worst slacks and leakage of the routed sequencer
-define_corners slow fast typical
+# Worst slacks of the routed sequencer
+define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB_FILES)
 read_liberty -corner fast $::env(FAST_LIB_FILES)
-read_liberty -corner typical $::env(TYPICAL_LIB_FILES)
 
 read_db $::env(RESULTS_DIR)/6_final.odb
 read_sdc $::env(RESULTS_DIR)/6_final.sdc
@@ -15,6 +14,3 @@ report_checks -path_delay max -corner slow -digits 4
 
 puts "== hold fast"
 report_checks -path_delay min -corner fast -digits 4
-
-puts "== power typical"
-report_power -corner typical -digits 4

@@ -9,57 +9,93 @@ module sequencer_reset_test;
     localparam int RESET_CYCLES = 4;
     localparam int WAKE_CYCLES = 2 + 1 + 4 + 24 + SETTLE_COUNT + 8;
 
+    // EN falls 100 ns in rather than at zero, so that the fall cannot race the flops' always
+    // blocks as they start to wait on it. The first sample is 1 us later, well before the
+    // first CLK edge.
+    localparam real DROP_US = 0.1;
+    localparam real SETTLE_US = 1.0;
+
     logic clk = 1'b0;
-    logic en = 1'b0;
     logic [3:0] settle_count = 4'(SETTLE_COUNT);
-    wire pd_b, park_b, settle_b, ready;
-    wire [3:0] outputs = {pd_b, park_b, settle_b, ready};
+
+    // Two copies, EN falling from high and from unknown
+    logic en_from_high = 1'b1;
+    logic en_from_unknown;
+    wire [3:0] outputs_from_high, outputs_from_unknown;
 
     logic checking = 1'b0;
-    logic ready_seen = 1'b0;
+    logic [1:0] ready_seen = 2'b00;
     int unknown_outputs = 0;
     int samples = 0;
 
-    zapcap_sequencer sequencer (
+    zapcap_sequencer from_high (
         .clk         (clk),
-        .en          (en),
+        .en          (en_from_high),
         .settle_count(settle_count),
-        .pd_b        (pd_b),
-        .park_b      (park_b),
-        .settle_b    (settle_b),
-        .ready       (ready)
+        .pd_b        (outputs_from_high[3]),
+        .park_b      (outputs_from_high[2]),
+        .settle_b    (outputs_from_high[1]),
+        .ready       (outputs_from_high[0])
+    );
+
+    zapcap_sequencer from_unknown (
+        .clk         (clk),
+        .en          (en_from_unknown),
+        .settle_count(settle_count),
+        .pd_b        (outputs_from_unknown[3]),
+        .park_b      (outputs_from_unknown[2]),
+        .settle_b    (outputs_from_unknown[1]),
+        .ready       (outputs_from_unknown[0])
     );
 
     always #(HALF_PERIOD_US) clk = ~clk;
 
     // Output sampling
-    // Every output bit that reads x or z on a falling CLK edge counts once.
-    always @(negedge clk) begin
-        if (checking) begin
-            samples++;
-            foreach (outputs[bit_index])
-                if ($isunknown(outputs[bit_index])) unknown_outputs++;
-            if (ready === 1'b1) ready_seen = 1'b1;
+    // Every output bit of either copy that reads x or z at a sample counts once.
+    task automatic sample();
+        samples++;
+        foreach (outputs_from_high[bit_index]) begin
+            if ($isunknown(outputs_from_high[bit_index])) unknown_outputs++;
+            if ($isunknown(outputs_from_unknown[bit_index])) unknown_outputs++;
         end
+        if (outputs_from_high[0] === 1'b1) ready_seen[0] = 1'b1;
+        if (outputs_from_unknown[0] === 1'b1) ready_seen[1] = 1'b1;
+    endtask
+
+    always @(negedge clk) begin
+        if (checking) sample();
     end
 
     initial begin
-        // EN low at power-up
-        // The flops are not cleared before the first CLK edge, because EN never falls, so
-        // the check starts one edge later.
-        @(posedge clk);
+        // Unknown flops before EN falls
+        // A copy whose outputs are already known here was initialised by something other
+        // than its reset, and the test would prove nothing.
+        #(DROP_US / 2);
+        if (outputs_from_high !== 4'bxxxx || outputs_from_unknown !== 4'bxxxx)
+            $fatal(1, "outputs %b and %b are known before EN falls", outputs_from_high,
+                   outputs_from_unknown);
+
+        // EN low from near time zero
+        #(DROP_US / 2);
+        en_from_high = 1'b0;
+        en_from_unknown = 1'b0;
+        #(SETTLE_US);
         checking = 1'b1;
+        sample();
         repeat (RESET_CYCLES) @(posedge clk);
 
         // Whole wake-up, EN raised between edges
         @(negedge clk);
-        #(HALF_PERIOD_US / 2) en = 1'b1;
+        #(HALF_PERIOD_US / 2);
+        en_from_high = 1'b1;
+        en_from_unknown = 1'b1;
         repeat (WAKE_CYCLES + 8) @(posedge clk);
         @(negedge clk);
         #1;
 
-        if (!ready_seen)
-            $fatal(1, "READY never rose in %0d samples, so the wake-up was not covered", samples);
+        if (ready_seen != 2'b11)
+            $fatal(1, "READY rose in copies %b of 11 in %0d samples, so the wake-up was not covered",
+                   ready_seen, samples);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);
     end
