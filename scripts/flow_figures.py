@@ -312,8 +312,9 @@ def main(arguments):
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    # Names in lower case, as signoff records them
     for corner, current in leakage.items():
-        print(f"powerdown_leakage_{corner}_na = {current:.4g}")
+        print(f"powerdown_leakage_{corner.lower()}_na = {current:.4g}")
 
 
 if __name__ == "__main__":

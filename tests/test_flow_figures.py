@@ -242,7 +242,7 @@ def test_script_prints_the_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert printed == {"setup_slack_ns": "24410.0703", "hold_slack_ns": "0.1017",
-                       "route_violations": "0", "powerdown_leakage_ss_100C_na": "0.5111"}
+                       "route_violations": "0", "powerdown_leakage_ss_100c_na": "0.5111"}
 
 
 def test_script_fails_on_a_missing_report(tmp_path):
