@@ -29,6 +29,9 @@ Figures come from these runs, all on 2026-12-25, and most from R3:
      - ``make model-records`` at commit b1d0ad3, the model's long records
    * - P1
      - ``make plots`` at commit b1d0ad3, the figures below
+   * - L1
+     - ``signoff sim signoff/zapcap.toml`` of the ``flow`` and ``reset`` benches at
+       tt_27C_1v80, commit 0567c87
 
 Every channel bench simulates the op-amp and the array from their Magic extractions and the
 pseudo-resistors, switches, bias and switch drivers from their schematics with junction
@@ -341,18 +344,54 @@ return of unused codes to OFF is in the gates.
      - 90 (820.8 um2), 14 of them flops
    * - Die and core
      - 80 x 80 um, core 10 to 70 um
-   * - Leakage, tt_025C_1v80 library
-     - 32 nW (about 18 nA from VDDD)
 
-The leakage is OpenSTA's report_power on the routed netlist with the kit's typical library.
-OpenSTA weighs each cell's state-dependent leakage by default signal probabilities, so the
-figure is an estimate and not the leakage in the powered-down state. It is drawn from VDDD,
-beside the analog power-down current from VDDA of 0.013 nA at tt and 2.5 nA at ff.
+With EN low the sequencer and the six switch-driver inverters of the analog top draw only
+leakage from VDDD. The flow reads each library below in its own OpenROAD session and sets
+the powered-down state on the routed netlist: EN, CLK and SETTLE_COUNT low, and every flop
+at its reset value. The state must leave no pin undetermined and nothing switching, or the
+bench fails. OpenSTA's leakage of the sequencer in that state is added to the inverters'
+leakage from the same library's inv_1 table (PD_B, PARK_B and SETTLE_B are low, so the first
+inverter of each pair sees 0 and the second sees 1), and the sum is divided by the library's
+VPWR.
+
+.. list-table:: Power-down leakage from VDDD (L1)
+   :header-rows: 1
+
+   * - Library
+     - Figure
+     - Sequencer and drivers (nA)
+     - Sequencer alone (nA)
+   * - tt_025C_1v80
+     - ``powerdown_leakage_tt_025c_na``
+     - 0.289
+     - 0.271
+   * - tt_100C_1v80
+     - ``powerdown_leakage_tt_100c_na``
+     - 83.8
+     - 79.9
+   * - ss_100C_1v60
+     - ``powerdown_leakage_ss_100c_na``
+     - 412
+     - 397
+   * - ff_100C_1v95
+     - ``powerdown_leakage_ff_100c_na``
+     - 647
+     - 623
+
+The hd libraries leak about 300 times more at 100 C than at 25 C, so the hot libraries set
+the power-down current of the macro. For comparison, the analog power-down current from
+VDDA is 0.013 nA at tt and 2.5 nA at ff (R3).
 
 The sequencer's self-checking Verilator bench compares the RTL with its own model of the
 sequence from every state code, count, synchroniser value and SETTLE_COUNT, with EN dropped
-in every state. The Icarus reset test starts every flop unknown with EN low. Both read zero
-in R3.
+in every state. It read zero failures in R3.
+
+The Icarus reset test runs two copies of the sequencer whose flops start unknown. EN falls
+100 ns in, from high in one copy and from unknown in the other. The outputs are sampled 1 us
+later, before the first CLK edge, and then on every falling CLK edge through the whole
+wake-up, and every output bit that reads x or z at a sample counts. READY must rise in both
+copies. A flop that lost its asynchronous clear stays unknown until the first CLK edge, so
+the first sample catches it. The test read zero unknown outputs in L1.
 
 Model
 -----
