@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -106,20 +107,38 @@ def run_deck(deck, folder, simulate=True):
 
 
 # Blocks
+OPAMP_AC_COLUMNS = ["frequency", "v(OUT)", "i(vinp_ac)", "i(vinn_ac)"]
+
+
+def input_capacitance(differential, common):
+    """The op-amp's input admittance over j 2 pi f, rows and columns INP and INN, from the run
+    with INP alone and the run with both inputs. INN alone is the difference of the two.
+
+    A source's current flows into its + node, which is the op-amp's pin, so the pin draws -i.
+    """
+    frequency = differential["frequency"].real
+    if frequency.shape != common["frequency"].shape or not np.allclose(frequency, common["frequency"].real):
+        raise SimulationError("the op-amp's differential and common runs are on different frequencies")
+    alone = ({name: differential[name] for name in ("i(vinp_ac)", "i(vinn_ac)")},
+             {name: common[name] - differential[name] for name in ("i(vinp_ac)", "i(vinn_ac)")})
+    omega = 2 * np.pi * frequency
+    matrix = np.empty((frequency.size, 2, 2), dtype=complex)
+    for column, run in enumerate(alone):
+        for row, current in enumerate(("i(vinp_ac)", "i(vinn_ac)")):
+            matrix[:, row, column] = -run[current] / (1j * omega)
+    return matrix
+
+
 def simulate_opamp(folder, simulate=True):
     folder = Path(folder)
     log = run_deck("opamp.sp", folder, simulate)
     offset = read_figure(log, "offset_mv") * 1e-3
     inn_dc = read_figure(log, "inn_dc")
-    differential = read_table(folder / "opamp_differential.txt", ["frequency", "v(OUT)"])
-    common = read_table(folder / "opamp_common.txt", ["frequency", "v(OUT)", "i(vinp_ac)", "i(vinn_ac)"])
+    differential = read_table(folder / "opamp_differential.txt", OPAMP_AC_COLUMNS)
+    common = read_table(folder / "opamp_common.txt", OPAMP_AC_COLUMNS)
     noise = read_table(folder / "opamp_noise.txt", ["frequency", "inoise_spectrum"])
     frequency = differential["frequency"].real
-
-    # Input capacitance at 100 Hz, both inputs moving together as they do in the loop
-    omega = 2 * np.pi * common["frequency"].real
-    each_input = -(common["i(vinp_ac)"].imag + common["i(vinn_ac)"].imag) / 2 / omega
-    input_capacitance = float(np.interp(np.log(100.0), np.log(common["frequency"].real), each_input))
+    inputs = input_capacitance(differential, common)
 
     # Static transfer over OUT +/- 0.7 V, from the low-frequency gain
     gain_dc = abs(differential["v(OUT)"][0])
@@ -138,7 +157,7 @@ def simulate_opamp(folder, simulate=True):
     out_at_rest = float(np.interp(0.0, error, out))
 
     return OpAmp(frequency=frequency, gain=differential["v(OUT)"], common_gain=common["v(OUT)"],
-                 input_capacitance=input_capacitance,
+                 input_capacitance=inputs,
                  noise_frequency=noise["frequency"].real, noise_density=noise["inoise_spectrum"].real,
                  offset=offset, transfer_input=error, transfer_output=out - out_at_rest)
 
@@ -176,13 +195,22 @@ def simulate_leaks(folder, simulate=True):
     return resistor + plus, resistor + minus
 
 
+@dataclass
+class ChannelRun:
+    gain_db: float
+    cmrr_db: float
+    frequency: np.ndarray
+    response: np.ndarray
+
+
 def simulate_channel(folder, simulate=True):
     folder = Path(folder)
     if simulate:
         shutil.copy(ROOT / "netlist" / "zapcap_channel.spice", folder / "channel.spice")
     log = run_deck("channel.sp", folder, simulate)
     response = read_table(folder / "channel_response.txt", ["frequency", "response"])
-    return read_figure(log, "channel_gain_db"), response["frequency"].real, response["response"]
+    return ChannelRun(read_figure(log, "channel_gain_db"), read_figure(log, "channel_cmrr_no_mismatch_db"),
+                      response["frequency"].real, response["response"])
 
 
 def build_channel(folder, temperature_c, simulate=True):

@@ -6,6 +6,7 @@ from functools import cached_property
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+MIDBAND_HZ = 100.0
 
 # Terminal order of the array's capacitance matrix
 TERMINALS = ("INP", "INN", "XP", "XN", "VREF", "OUT")
@@ -18,7 +19,8 @@ class OpAmp:
     frequency: np.ndarray
     gain: np.ndarray
     common_gain: np.ndarray
-    input_capacitance: float
+    # Y / (j 2 pi f) of the two inputs on the same frequencies, rows and columns INP and INN
+    input_capacitance: np.ndarray
     noise_frequency: np.ndarray
     noise_density: np.ndarray
     offset: float
@@ -31,6 +33,23 @@ class OpAmp:
 
     def common_mode(self, frequency):
         return _log_interpolate(self.frequency, self.common_gain, frequency)
+
+    def input_admittance(self, frequency):
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        position = np.log(frequency)
+        known = np.log(self.frequency)
+        matrix = np.empty((frequency.size, 2, 2), dtype=complex)
+        for row in range(2):
+            for column in range(2):
+                values = self.input_capacitance[:, row, column]
+                matrix[:, row, column] = (np.interp(position, known, values.real)
+                                          + 1j * np.interp(position, known, values.imag))
+        return 2j * np.pi * frequency[:, None, None] * matrix
+
+    def pin_capacitance(self, frequency=MIDBAND_HZ):
+        """Each input's capacitance with both inputs moving together, INP then INN."""
+        admittance = self.input_admittance(frequency)[0]
+        return admittance.sum(axis=1).imag / (2 * np.pi * frequency)
 
     def input_noise(self, frequency):
         with np.errstate(divide="ignore"):
@@ -48,6 +67,8 @@ class OpAmp:
         return np.interp(error, self.transfer_input, self.transfer_slope)
 
     def __post_init__(self):
+        if np.shape(self.input_capacitance) != (np.size(self.frequency), 2, 2):
+            raise ValueError("the op-amp's input admittance needs a 2 x 2 matrix at each frequency")
         self.transfer_slope = np.gradient(self.transfer_output, self.transfer_input)
 
 
@@ -112,16 +133,24 @@ class Channel:
 
     # Capacitances
     @cached_property
-    def capacitance(self):
-        """The array's matrix with the op-amp's input on XP and XN and each leak's own
-        capacitance across Cf+ and Cf-."""
+    def network(self):
+        """The array's matrix with each leak's own capacitance across Cf+ and Cf-."""
         matrix = self.array.capacitance.copy()
         for node, far_end, leak in (("XP", "VREF", self.leak_plus), ("XN", "OUT", self.leak_minus)):
             i, j = TERMINALS.index(node), TERMINALS.index(far_end)
-            matrix[i, i] += leak.capacitance + self.opamp.input_capacitance
+            matrix[i, i] += leak.capacitance
             matrix[j, j] += leak.capacitance
             matrix[i, j] -= leak.capacitance
             matrix[j, i] -= leak.capacitance
+        return CapacitorArray(matrix)
+
+    @cached_property
+    def capacitance(self):
+        """The network with each op-amp input as a capacitor to ground, for the lumped figures
+        and the time-domain run."""
+        matrix = self.network.capacitance.copy()
+        for node, pin in zip(("XP", "XN"), self.opamp.pin_capacitance()):
+            matrix[TERMINALS.index(node), TERMINALS.index(node)] += pin
         return CapacitorArray(matrix)
 
     @property
@@ -137,45 +166,48 @@ class Channel:
         # everything else on XN, the op-amp's input included
         return self.capacitance.total("XN") - self.input_capacitance - self.feedback_capacitance
 
-    @property
-    def feedback_factor(self):
-        cin, cf, cp = self.input_capacitance, self.feedback_capacitance, self.parasitic_capacitance
-        return cf / (cin + cf + cp)
-
-    @property
-    def noise_factor(self):
-        cin, cf, cp = self.input_capacitance, self.feedback_capacitance, self.parasitic_capacitance
-        return (cin + cf + cp) / cin
-
     # Response
-    def response(self, frequency, input_plus=0.5, input_minus=-0.5):
-        """OUT for the given input drives, from the node equations of XP, XN and the op-amp."""
+    def output(self, frequency, input_plus=0.0, input_minus=0.0, noise=0.0):
+        """OUT from the node equations of XP, XN and the op-amp, for drives on INP and INN and
+        a source in series with the op-amp's + input."""
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
         s = 2j * np.pi * frequency
-        c = self.capacitance.between
+        c = self.network.between
         gain = self.opamp.open_loop(frequency)
         common = self.opamp.common_mode(frequency)
+        pins = self.opamp.input_admittance(frequency)
         g_plus = self.leak_plus.zero_bias
         g_minus = self.leak_minus.zero_bias
-        out = np.empty(frequency.shape, dtype=complex)
-        for k in range(frequency.size):
-            # XP: its own capacitance and leak to VREF, coupled to XN, OUT and both inputs
-            # XN: the same, with the leak to OUT
-            # op-amp: OUT = A (XP - XN) + Acm (XP + XN) / 2
-            y_xp = s[k] * self.capacitance.total("XP") + g_plus
-            y_xn = s[k] * self.capacitance.total("XN") + g_minus
-            matrix = np.array([
-                [y_xp, -s[k] * c("XP", "XN"), -s[k] * c("XP", "OUT")],
-                [-s[k] * c("XN", "XP"), y_xn, -s[k] * c("XN", "OUT") - g_minus],
-                [-(gain[k] + common[k] / 2), gain[k] - common[k] / 2, 1.0],
-            ])
-            drive = np.array([
-                s[k] * (c("XP", "INP") * input_plus + c("XP", "INN") * input_minus),
-                s[k] * (c("XN", "INP") * input_plus + c("XN", "INN") * input_minus),
-                0.0,
-            ])
-            out[k] = np.linalg.solve(matrix, drive)[2]
-        return out
+        matrix = np.zeros((frequency.size, 3, 3), dtype=complex)
+        drive = np.zeros((frequency.size, 3), dtype=complex)
+
+        # XP: its own capacitance and leak to VREF, coupled to XN, OUT and both inputs
+        matrix[:, 0, 0] = s * self.network.total("XP") + g_plus + pins[:, 0, 0]
+        matrix[:, 0, 1] = -s * c("XP", "XN") + pins[:, 0, 1]
+        matrix[:, 0, 2] = -s * c("XP", "OUT")
+        drive[:, 0] = s * (c("XP", "INP") * input_plus + c("XP", "INN") * input_minus)
+
+        # XN: the same, with the leak to OUT
+        matrix[:, 1, 0] = -s * c("XN", "XP") + pins[:, 1, 0]
+        matrix[:, 1, 1] = s * self.network.total("XN") + g_minus + pins[:, 1, 1]
+        matrix[:, 1, 2] = -s * c("XN", "OUT") - g_minus
+        drive[:, 1] = s * (c("XN", "INP") * input_plus + c("XN", "INN") * input_minus)
+
+        # op-amp: OUT = A (P - N) + Acm (P + N) / 2 at its pins, with P = XP + noise
+        matrix[:, 2, 0] = -(gain + common / 2)
+        matrix[:, 2, 1] = gain - common / 2
+        matrix[:, 2, 2] = 1.0
+        drive[:, 2] = (gain + common / 2) * noise
+
+        # The source sits in series with the + input, where the op-amp bench refers its noise,
+        # so the inputs' admittance sees it too. Inside the op-amp it would drive the Miller
+        # part of that admittance, which the op-amp's own noise does not.
+        drive[:, 0] -= pins[:, 0, 0] * noise
+        drive[:, 1] -= pins[:, 1, 0] * noise
+        return np.linalg.solve(matrix, drive[:, :, None])[:, 2, 0]
+
+    def response(self, frequency, input_plus=0.5, input_minus=-0.5):
+        return self.output(frequency, input_plus, input_minus)
 
     def gain(self, frequency):
         return self.response(frequency)
@@ -189,13 +221,36 @@ class Channel:
     def cmrr_db(self, frequency=50.0):
         return float(20 * np.log10(np.abs(self.gain(frequency) / self.common_mode_gain(frequency)))[0])
 
+    def noise_gain(self, frequency):
+        """The op-amp's input noise referred to the channel's input."""
+        return np.abs(self.output(frequency, noise=1.0) / self.gain(frequency))
+
+    @property
+    def noise_factor(self):
+        return float(self.noise_gain(MIDBAND_HZ)[0])
+
     # Corners
     def highpass_hz(self):
         # The leak across Cf- sets the corner. The XP side's lies C(XP)/Cf+ times lower.
         return self.leak_minus.zero_bias / (2 * np.pi * self.feedback_capacitance)
 
     def lowpass_hz(self):
-        return self.opamp.gain_bandwidth() * self.feedback_factor
+        """Where the gain falls 3 dB below its value at 100 Hz, as the ac bench reads it."""
+        level = abs(self.gain(MIDBAND_HZ)[0]) / np.sqrt(2)
+        frequency = np.geomspace(MIDBAND_HZ, self.opamp.frequency[-1], 401)
+        below = np.flatnonzero(np.abs(self.gain(frequency)) < level)
+        if below.size == 0:
+            raise ValueError("the gain stays within 3 dB of midband over the op-amp's measured range")
+
+        # bisection in log frequency between the last point above and the first below
+        low, high = np.log(frequency[below[0] - 1]), np.log(frequency[below[0]])
+        for _ in range(50):
+            middle = (low + high) / 2
+            if abs(self.gain(np.exp(middle))[0]) < level:
+                high = middle
+            else:
+                low = middle
+        return float(np.exp((low + high) / 2))
 
     # Offset
     def output_offset(self):
@@ -206,7 +261,8 @@ class Channel:
     def noise_density(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
         four_kt = 4 * BOLTZMANN * self.temperature
-        opamp = self.opamp.input_noise(frequency) * self.noise_factor
+        opamp = self.opamp.input_noise(frequency) * np.reshape(self.noise_gain(frequency),
+                                                               np.shape(frequency))
         # A current into XP or XN reaches the input as i / (2 pi f Cin).
         leak_current = four_kt * (self.leak_plus.zero_bias + self.leak_minus.zero_bias)
         leak = np.sqrt(leak_current) / (2 * np.pi * frequency * self.input_capacitance)

@@ -6,8 +6,7 @@ import sys
 import numpy as np
 
 from model.blocks import SimulationError, build_channel, prepare, simulate_channel
-
-MIDBAND_HZ = 100.0
+from model.channel import MIDBAND_HZ
 
 
 def main():
@@ -16,27 +15,29 @@ def main():
                          os.environ["SIGNOFF_NETLIST"])
         temperature = float(os.environ["SIGNOFF_TEMP"])
         channel = build_channel(folder, temperature)
-        channel_gain_db, _, _ = simulate_channel(folder)
+        run = simulate_channel(folder)
+        model_gain_db = float(channel.gain_db(MIDBAND_HZ)[0])
+        figures = {
+            "model_gain_db": model_gain_db,
+            "channel_gain_db": run.gain_db,
+            "gain_error_db": abs(model_gain_db - run.gain_db),
+            "capacitor_ratio": channel.array.input_minus / channel.array.feedback_minus,
+            "feedback_pf": channel.feedback_capacitance * 1e12,
+            "parasitic_pf": channel.parasitic_capacitance * 1e12,
+            "opamp_inn_less_inp_ff": float(np.diff(channel.opamp.pin_capacitance())[0]) * 1e15,
+            "noise_factor": channel.noise_factor,
+            "highpass_hz": channel.highpass_hz(),
+            "lowpass_hz": channel.lowpass_hz(),
+            "input_uvrms": channel.input_noise() * 1e6,
+            "output_offset_mv": channel.output_offset() * 1e3,
+            "cmrr_no_mismatch_db": channel.cmrr_db(50.0),
+            "channel_cmrr_no_mismatch_db": run.cmrr_db,
+            "thd_pct": channel.thd_pct(5e-3, 10.0),
+        }
     except (KeyError, ValueError, SimulationError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
 
-    model_gain_db = float(channel.gain_db(MIDBAND_HZ)[0])
-    figures = {
-        "model_gain_db": model_gain_db,
-        "channel_gain_db": channel_gain_db,
-        "gain_error_db": abs(model_gain_db - channel_gain_db),
-        "capacitor_ratio": channel.array.input_minus / channel.array.feedback_minus,
-        "feedback_pf": channel.feedback_capacitance * 1e12,
-        "parasitic_pf": channel.parasitic_capacitance * 1e12,
-        "noise_factor": channel.noise_factor,
-        "highpass_hz": channel.highpass_hz(),
-        "lowpass_hz": channel.lowpass_hz(),
-        "input_uvrms": channel.input_noise() * 1e6,
-        "output_offset_mv": channel.output_offset() * 1e3,
-        "cmrr_db": channel.cmrr_db(50.0),
-        "thd_pct": channel.thd_pct(5e-3, 10.0),
-    }
     for name, value in figures.items():
         if not np.isfinite(value):
             print(f"model: {name} is not finite", file=sys.stderr)

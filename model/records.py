@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model.blocks import SimulationError, build_channel, simulate_channel
+from model.channel import MIDBAND_HZ
 
 CORNERS = {"tt_27C_1v80": 27.0, "ss_m20C_1v62": -20.0, "ff_85C_1v98": 85.0}
 AMPLITUDES_PP = (1e-3, 2e-3, 5e-3, 10e-3, 20e-3)
@@ -17,20 +18,21 @@ THD_LIMIT_PCT = 1.0
 def corner_record(folder, temperature):
     # The block runs are the ones that signoff's model bench has just made in this folder.
     channel = build_channel(folder, temperature, simulate=False)
-    channel_gain_db, frequency, response = simulate_channel(folder, simulate=False)
+    run = simulate_channel(folder, simulate=False)
     noise_frequency = np.geomspace(0.1, 1e4, 121)
     density = channel.noise_density(noise_frequency)
-    opamp_part = channel.opamp.input_noise(noise_frequency) * channel.noise_factor
-    model_gain_db = float(channel.gain_db(100.0)[0])
+    opamp_part = channel.opamp.input_noise(noise_frequency) * channel.noise_gain(noise_frequency)
+    model_gain_db = float(channel.gain_db(MIDBAND_HZ)[0])
     return {
         "model_gain_db": model_gain_db,
-        "channel_gain_db": channel_gain_db,
-        "gain_error_db": model_gain_db - channel_gain_db,
+        "channel_gain_db": run.gain_db,
+        "gain_error_db": model_gain_db - run.gain_db,
         "capacitor_ratio": channel.array.input_minus / channel.array.feedback_minus,
         "input_pf": channel.input_capacitance * 1e12,
         "array_feedback_pf": channel.array.feedback_minus * 1e12,
         "feedback_pf": channel.feedback_capacitance * 1e12,
         "parasitic_pf": channel.parasitic_capacitance * 1e12,
+        "opamp_inn_less_inp_ff": float(np.diff(channel.opamp.pin_capacitance())[0]) * 1e15,
         "noise_factor": channel.noise_factor,
         "leak_plus_tohm": 1e-12 / channel.leak_plus.zero_bias,
         "leak_minus_tohm": 1e-12 / channel.leak_minus.zero_bias,
@@ -40,12 +42,13 @@ def corner_record(folder, temperature):
         "input_uvrms": channel.input_noise() * 1e6,
         "output_offset_mv": channel.output_offset() * 1e3,
         "cmrr_db": channel.cmrr_db(50.0),
+        "channel_cmrr_db": run.cmrr_db,
         "thd_pct": {f"{1e3 * amplitude:g}": channel.thd_pct(amplitude, 10.0)
                     for amplitude in AMPLITUDES_PP},
         "response": {
-            "frequency": frequency.tolist(),
-            "transistors_db": (20 * np.log10(np.abs(response))).tolist(),
-            "model_db": channel.gain_db(frequency).tolist(),
+            "frequency": run.frequency.tolist(),
+            "transistors_db": (20 * np.log10(np.abs(run.response))).tolist(),
+            "model_db": channel.gain_db(run.frequency).tolist(),
         },
         "noise": {
             "frequency": noise_frequency.tolist(),
@@ -66,7 +69,8 @@ def table(records, run):
         ("Cf of the array (pF)", "array_feedback_pf", "{:.4f}"),
         ("Cf with the open S- and PR- across it (pF)", "feedback_pf", "{:.4f}"),
         ("Cp on XN (pF)", "parasitic_pf", "{:.2f}"),
-        ("Noise factor", "noise_factor", "{:.4f}"),
+        ("Op-amp INN less INP, inputs together (fF)", "opamp_inn_less_inp_ff", "{:.2f}"),
+        ("Noise factor at 100 Hz", "noise_factor", "{:.4f}"),
         ("Leak XP to VREF (Tohm)", "leak_plus_tohm", "{:.3g}"),
         ("Leak XN to OUT (Tohm)", "leak_minus_tohm", "{:.3g}"),
         ("Op-amp gain-bandwidth (kHz)", "gain_bandwidth_khz", "{:.0f}"),
@@ -74,7 +78,8 @@ def table(records, run):
         ("Upper corner (Hz)", "lowpass_hz", "{:.0f}"),
         ("Input noise 0.5 to 500 Hz (uVrms)", "input_uvrms", "{:.2f}"),
         ("Output offset, no mismatch (mV)", "output_offset_mv", "{:.3f}"),
-        ("CMRR at 50 Hz, no mismatch (dB)", "cmrr_db", "{:.1f}"),
+        ("CMRR at 50 Hz, no mismatch, model (dB)", "cmrr_db", "{:.1f}"),
+        ("CMRR at 50 Hz, no mismatch, extracted core (dB)", "channel_cmrr_db", "{:.1f}"),
     ]
     for amplitude in AMPLITUDES_PP:
         key = f"{1e3 * amplitude:g}"

@@ -1,13 +1,18 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model.blocks import ARRAY_SOURCES, SimulationError, read_figure, read_table, simulate_array
+from model import check
+from model.blocks import (ARRAY_SOURCES, SimulationError, read_figure, read_table, simulate_array,
+                          simulate_channel, simulate_opamp)
 from model.channel import (BOLTZMANN, TERMINALS, CapacitorArray, Channel, Conductance, OpAmp,
                            harmonic_distortion_pct)
 
 CIN, CF = 41e-12, 0.82e-12
+CASES = Path(__file__).parent / "cases"
 
 
 def maxwell(couplings, to_ground=0.0):
@@ -30,16 +35,22 @@ def array(cin_plus=CIN, cin_minus=CIN, cf_plus=CF, cf_minus=CF, extra=None):
     return CapacitorArray(maxwell(couplings))
 
 
-def opamp(gain=1e12, gbw=None, noise=10e-9, common=0.0, input_capacitance=0.0):
+def pins(plus=0.0, minus=0.0, between=0.0):
+    """The op-amp's input capacitance matrix: INP and INN to ground and between the two."""
+    return np.array([[plus + between, -between], [-between, minus + between]])
+
+
+def opamp(gain=1e12, gbw=None, noise=10e-9, common=0.0, inputs=None):
     frequency = np.geomspace(1e-3, 1e7, 201)
     if gbw is None:
         response = np.full(frequency.size, gain, dtype=complex)
     else:
         # one pole, DC gain 'gain'
         response = gain / (1 + 1j * frequency * gain / gbw)
+    inputs = pins() if inputs is None else inputs
     return OpAmp(frequency=frequency, gain=response,
                  common_gain=np.full(frequency.size, common, dtype=complex),
-                 input_capacitance=input_capacitance,
+                 input_capacitance=np.tile(inputs.astype(complex), (frequency.size, 1, 1)),
                  noise_frequency=frequency, noise_density=np.full(frequency.size, noise), offset=0.0,
                  transfer_input=np.array([-1.0, 1.0]), transfer_output=np.array([-gain, gain]))
 
@@ -90,8 +101,24 @@ def test_highpass_from_leak_across_feedback_capacitor():
 
 
 def test_lowpass_from_gain_bandwidth_and_feedback_factor():
+    # one pole: |gain| ~ 1 / |a + j f / (GBW beta)| with a = 1 + 1 / (A0 beta), taken 3 dB
+    # below its value at 100 Hz
     model = channel(opamp=opamp(gain=1e5, gbw=2e5))
-    assert model.lowpass_hz() == pytest.approx(2e5 * CF / (CIN + CF), rel=1e-3)
+    beta = CF / (CIN + CF)
+    bandwidth, a = 2e5 * beta, 1 + 1 / (1e5 * beta)
+    expected = bandwidth * math.sqrt(a ** 2 + 2 * (100.0 / bandwidth) ** 2)
+    assert model.lowpass_hz() == pytest.approx(expected, rel=1e-6)
+    assert model.lowpass_hz() == pytest.approx(2e5 * beta, rel=2e-3)
+
+
+def test_capacitance_on_the_inverting_input_lowers_the_upper_corner():
+    model = channel(opamp=opamp(gain=1e5, gbw=2e5, inputs=pins(minus=2e-12)))
+    assert model.lowpass_hz() == pytest.approx(2e5 * CF / (CIN + CF + 2e-12), rel=2e-3)
+
+
+def test_upper_corner_beyond_the_opamp_data_fails():
+    with pytest.raises(ValueError):
+        channel(opamp=opamp(gain=1e12)).lowpass_hz()
 
 
 def test_corners_agree_with_the_node_equations_and_are_not_swapped():
@@ -105,9 +132,25 @@ def test_corners_agree_with_the_node_equations_and_are_not_swapped():
 
 # Noise
 def test_opamp_noise_times_noise_factor():
-    model = channel(opamp=opamp(noise=10e-9, input_capacitance=1e-12))
+    # 1 pF to ground on XP and XN: the textbook (Cin + Cf + Cp) / Cin
+    couplings = {("INP", "XP"): CIN, ("INN", "XN"): CIN, ("XP", "VREF"): CF, ("XN", "OUT"): CF}
+    model = channel(opamp=opamp(noise=10e-9), array=CapacitorArray(maxwell(couplings, to_ground=1e-12)))
     assert model.noise_factor == pytest.approx((CIN + CF + 1e-12) / CIN, rel=1e-9)
     assert model.noise_density(100.0) == pytest.approx(10e-9 * (CIN + CF + 1e-12) / CIN, rel=1e-6)
+
+
+def test_coupling_between_xp_and_xn_counts_twice_in_the_noise():
+    # XP follows XN through the coupling, so the op-amp's noise sees it from both sides
+    coupling = 0.84e-12
+    model = channel(array=array(extra={("XP", "XN"): coupling}))
+    assert model.noise_factor == pytest.approx((CIN + CF + 2 * coupling) / CIN, rel=1e-9)
+    assert model.gain(100.0)[0].real == pytest.approx(CIN / CF, rel=1e-9)
+
+
+def test_noise_source_in_series_with_the_plus_input():
+    # The same capacitance on both inputs: the + input's share divides the source back.
+    model = channel(opamp=opamp(inputs=pins(plus=1e-12, minus=1e-12)))
+    assert model.noise_factor == pytest.approx((CIN + CF) / CIN, rel=1e-9)
 
 
 def test_leak_noise_referred_through_the_input_capacitor():
@@ -140,6 +183,59 @@ def test_cmrr_falls_with_imbalance_on_xn():
     # 20 fF of imbalance against Cf = 0.82 pF: Acm about dCp / Cf, so about 32 dB below the gain
     assert skewed.cmrr_db(50.0) == pytest.approx(20 * math.log10(CIN / 20e-15), abs=1.0)
     assert balanced.cmrr_db(50.0) > skewed.cmrr_db(50.0) + 20
+
+
+def imbalance_gain(plus, minus):
+    # Acm for capacitance to ground on XP and XN, ideal op-amp: XP = Cin / C(XP) and XN = XP,
+    # so the charge that XN lacks comes from OUT through Cf.
+    return CIN * (minus - plus) / (CF * (CIN + CF + plus))
+
+
+def test_imbalance_on_the_inverting_input_gives_dc_over_cf():
+    extra = 4e-15
+    model = channel(opamp=opamp(inputs=pins(plus=220e-15, minus=220e-15 + extra)))
+    common = model.common_mode_gain(50.0)[0]
+    assert common.real == pytest.approx(imbalance_gain(220e-15, 220e-15 + extra), rel=1e-6)
+    assert common.real == pytest.approx(extra / CF, rel=0.03)
+    assert abs(common.imag) < 1e-9
+
+
+def test_imbalance_on_the_plus_input_swaps_the_sign():
+    extra = 4e-15
+    model = channel(opamp=opamp(inputs=pins(plus=220e-15 + extra, minus=220e-15)))
+    common = model.common_mode_gain(50.0)[0].real
+    assert common == pytest.approx(imbalance_gain(220e-15 + extra, 220e-15), rel=1e-6)
+    assert common == pytest.approx(-extra / CF, rel=0.03)
+
+
+def test_imbalance_in_the_opamp_and_in_the_array_look_alike():
+    extra = 8e-15
+    matrix = array().capacitance.copy()
+    matrix[TERMINALS.index("XN"), TERMINALS.index("XN")] += extra
+    in_array = channel(array=CapacitorArray(matrix)).common_mode_gain(50.0)[0]
+    in_opamp = channel(opamp=opamp(inputs=pins(minus=extra))).common_mode_gain(50.0)[0]
+    assert in_array == pytest.approx(in_opamp, rel=1e-6)
+    assert in_array.real == pytest.approx(imbalance_gain(0.0, extra), rel=1e-6)
+
+
+def test_capacitance_between_the_inputs_leaves_common_mode_alone():
+    model = channel(opamp=opamp(gain=1e4, inputs=pins(plus=220e-15, minus=220e-15, between=240e-15)))
+    assert abs(model.common_mode_gain(50.0)[0]) < 1e-9
+
+
+def test_opamp_common_gain_and_input_imbalance_add():
+    # A 1e4 op-amp with Acm = 1: the loop passes Acm XP / (1 + A beta) (the test below).
+    # Input imbalance on INN adds to it and the same on INP takes it away.
+    loop = 1e4 * CF / (CIN + CF)
+    own = CIN / (CIN + CF) / (1 + loop)
+    extra = 4e-15
+    on_xn = channel(opamp=opamp(gain=1e4, common=1.0, inputs=pins(minus=extra))).common_mode_gain(50.0)[0]
+    on_xp = channel(opamp=opamp(gain=1e4, common=1.0, inputs=pins(plus=extra))).common_mode_gain(50.0)[0]
+    # each term carries its own 1 / (A beta) error, so compare against a term's size
+    tolerance = 0.01 * own
+    assert on_xn.real == pytest.approx(own + imbalance_gain(0.0, extra), abs=tolerance)
+    assert on_xp.real == pytest.approx(own + imbalance_gain(extra, 0.0), abs=tolerance)
+    assert on_xn.real > own > on_xp.real
 
 
 def test_opamp_common_mode_gain_reaches_the_output():
@@ -277,3 +373,69 @@ def test_capacitance_of_the_leak_adds_to_the_feedback_capacitor():
     model = channel(leak_plus=across, leak_minus=across)
     assert model.feedback_capacitance == pytest.approx(1.01 * CF, rel=1e-9)
     assert model.gain(100.0)[0].real == pytest.approx(CIN / (1.01 * CF), rel=1e-9)
+
+
+# Reading the op-amp and the channel
+def opamp_folder(tmp_path):
+    folder = tmp_path / "opamp"
+    shutil.copytree(CASES / "model_opamp", folder)
+    return folder
+
+
+def test_input_admittance_read_from_the_two_runs(tmp_path):
+    # the case files hold INP 224 fF and INN 228 fF to ground, and 200 fF between the two
+    model = simulate_opamp(opamp_folder(tmp_path), simulate=False)
+    assert model.input_capacitance[1].real == pytest.approx(
+        np.array([[424e-15, -200e-15], [-200e-15, 428e-15]]), rel=1e-6)
+    inp, inn = model.pin_capacitance()
+    assert inp == pytest.approx(224e-15, rel=1e-6)
+    assert inn - inp == pytest.approx(4e-15, rel=1e-4)
+    assert model.open_loop(10.0)[0] == pytest.approx(5e3 - 5e3j, rel=1e-6)
+
+
+def test_opamp_run_without_input_currents_fails(tmp_path):
+    folder = opamp_folder(tmp_path)
+    shutil.copy(CASES / "model_opamp_differential_no_currents.txt", folder / "opamp_differential.txt")
+    with pytest.raises(SimulationError):
+        simulate_opamp(folder, simulate=False)
+
+
+def test_opamp_runs_on_different_frequencies_fail(tmp_path):
+    folder = opamp_folder(tmp_path)
+    common = folder / "opamp_common.txt"
+    common.write_text(common.read_text().replace(" 1.0000000000e+03", " 2.0000000000e+03"))
+    with pytest.raises(SimulationError):
+        simulate_opamp(folder, simulate=False)
+
+
+def test_opamp_missing_a_run_fails(tmp_path):
+    folder = opamp_folder(tmp_path)
+    (folder / "opamp_common.txt").unlink()
+    with pytest.raises(SimulationError):
+        simulate_opamp(folder, simulate=False)
+
+
+def test_channel_cmrr_read_from_the_log(tmp_path):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "model_channel", folder)
+    run = simulate_channel(folder, simulate=False)
+    assert run.gain_db == pytest.approx(33.858)
+    assert run.cmrr_db == pytest.approx(73.1951)
+    assert run.response[1] == pytest.approx(50 / (1 + 1j / 30), rel=1e-6)
+
+
+def test_channel_log_without_a_finite_cmrr_fails(tmp_path):
+    folder = tmp_path / "channel"
+    shutil.copytree(CASES / "model_channel", folder)
+    shutil.copy(CASES / "model_channel_cmrr_nan.log", folder / "channel.log")
+    with pytest.raises(SimulationError):
+        simulate_channel(folder, simulate=False)
+    (folder / "channel.log").write_text("channel_gain_db = 33.858\n")
+    with pytest.raises(SimulationError):
+        simulate_channel(folder, simulate=False)
+
+
+def test_check_without_signoff_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert check.main() == 1

@@ -1,4 +1,4 @@
-* ZAPCAP model check: the channel's response, switches open
+* ZAPCAP model check: the channel's response and CMRR, switches open
 
 .include header.spice
 .include cells.spice
@@ -30,5 +30,15 @@ let gain = db(response)
 meas ac gain_db find gain at=100
 echo "channel_gain_db = $&gain_db"
 wrdata channel_response.txt response
+
+* CMRR at 50 Hz with balanced leads and no mismatch
+ac lin 1 50 50
+let differential_gain = mag(v(OUT) / (v(INP_SOURCE) - v(INN_SOURCE)))
+set differential = "$&differential_gain"
+alter vinn acphase = 0
+ac lin 1 50 50
+let common_gain = mag(v(OUT) / v(INP_SOURCE))
+let cmrr = 20 * log10($differential / common_gain)
+echo "channel_cmrr_no_mismatch_db = $&cmrr"
 .endc
 .end

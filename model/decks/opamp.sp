@@ -1,4 +1,4 @@
-* ZAPCAP model block: op-amp open-loop response, input capacitance and noise
+* ZAPCAP model block: op-amp open-loop response, input admittance and noise
 
 .include header.spice
 .include cells.spice
@@ -36,9 +36,9 @@ echo "supply_ua = $&supply_ua"
 * differential: INP alone
 alter @vinp_ac[acmag] = 1
 ac dec 20 0.01 10meg
-wrdata opamp_differential.txt v(OUT)
+wrdata opamp_differential.txt v(OUT) i(vinp_ac) i(vinn_ac)
 
-* common mode: both inputs together, for the op-amp's CMRR and the input capacitance
+* common mode: both inputs together. With the run above it gives the input admittance.
 alter @vinn_ac[acmag] = 1
 ac dec 20 0.01 10meg
 wrdata opamp_common.txt v(OUT) i(vinp_ac) i(vinn_ac)
