@@ -2,9 +2,9 @@ ZAPCAP datasheet
 ================
 
 ZAPCAP is one capacitively coupled ECG channel on SKY130. Each lead reaches a 100-unit
-MIM input capacitor (Cin, 41.9 pF at tt on the extracted array), and a two-unit feedback
-capacitor (Cf, 0.84 pF) closes the loop around a two-stage Miller op-amp, so the passband
-gain is Cin/Cf = 50 (33.98 dB). The non-inverting side is a mirror image: Cf+ and the
+MIM input capacitor (Cin, 40.0 pF at tt, E1), and a two-unit feedback capacitor (Cf,
+0.80 pF, E1) closes the loop around a two-stage Miller op-amp, so the passband gain is
+Cin/Cf = 50 (33.98 dB). The non-inverting side is a mirror image: Cf+ and the
 pseudo-resistor PR+ run from XP to VREF. OUT is single-ended about VREF and drives the SoC
 ADC's 2 pF sampling capacitor. A sequencer on the 32.768 kHz clock powers the channel up
 and raises READY 1.63 ms after EN.
@@ -27,6 +27,13 @@ Figures come from these runs, all on 2026-12-25, and most from R3:
        sources (commit 2d4a216)
    * - M1
      - ``make model-records`` at commit b1d0ad3, the model's long records
+   * - M2
+     - ``make model-records`` at commit dfb49b2: ``signoff sim`` of the model bench at the
+       three corners, the model's long records below
+   * - E1
+     - ``signoff extract`` of ``signoff/zapcap_capacitor_array.toml`` and
+       ``signoff/zapcap_opamp.toml`` at commit c68c3d4, read for Magic's metal4 term on the
+       MIM capacitors (Layout)
    * - P1
      - ``make plots`` at commit b1d0ad3, the figures below
 
@@ -175,9 +182,9 @@ op-amp copy from its own bias cell).
    23 to 34 deg of margin, because the 42 pF on XN puts the second-stage pole near 110 kHz,
    right at GBW. Rz was raised to 140 kohm (2 x W0.69/L150 of res_high_po, about 4.2/gm6),
    whose left-half-plane zero near 128 kHz cancels that pole, and Cc is 14 units of
-   20 x 20 um (11.4 pF at tt). Measured: 76.6, 80.1 and 72.6 deg in the settle loop and
-   91.3, 91.3 and 91.2 deg in the amplifier loop at tt, ss and ff; the op-amp alone at unity
-   gain has 71.9, 79.3 and 68.9 deg.
+   20 x 20 um (11.4 pF at tt, 11.9 pF as extracted, E1). Measured: 76.6, 80.1 and 72.6 deg
+   in the settle loop and 91.3, 91.3 and 91.2 deg in the amplifier loop at tt, ss and ff;
+   the op-amp alone at unity gain has 71.9, 79.3 and 68.9 deg.
 2. Tail current from slew rate. M5 carries twice the 0.5 uA from the bias cell, 1 uA, which
    gives I5/Cc = 0.09 V/us, ample for charging Cin- by 300 mV during the 732 us of
    fast-settle. Measured: the bias gives 0.52, 0.40 and 0.71 uA, and a step in the settle
@@ -301,17 +308,52 @@ LVS, and every channel bench simulates their Magic extractions.
 The op-amp's Miller capacitor, 7 x 2 units of 20 x 20 um, fills the bottom of the cell, with
 the two 150 um nulling resistors along its top edge. The input pair is a common centroid
 (ABBA over BAAB) with a dummy at every row end, and the mirror, second stage and bias units
-sit in rows to its right. Extraction adds 0.53 pF between OUT and NZ, mostly fringe of the
-kit's capacitor cells, which lowered the open-loop gain at 1 kHz by about 0.4 dB against the
-schematic (R2).
+sit in rows to its right. Extraction adds 0.53 pF between OUT and NZ (E1). That is Magic's
+metal4 term on the Cc units (below), which silicon does not have. It makes the extracted Cc
+4.5 % larger, and 20 log(11.90/11.37) = 0.40 dB accounts for the 0.4 dB by which the
+extracted op-amp's open-loop gain at 1 kHz reads below the schematic's (R2).
 
 In the array XP and XN run on two metal5 tracks a row, down four metal4 spines beside the
 centre line, to two pins at the bottom edge that face the op-amp. The XN wiring is the XP
 wiring mirrored, so the extracted totals agree within 0.2 fF (R3). The tracks pass over the
-other net's top plates, which puts 0.84 pF between XP and XN, the same for both. The kit's
-extraction also counts 18.8 fF a unit from the top plate's metal4 to its own bottom plate,
-which raises Cin and Cf alike by 4.7 % and leaves the ratio at 50.02 (R3). These figures
-were read from the extracted netlist of the R3 run.
+other net's top plates, which puts 0.84 pF between XP and XN, the same for both.
+
+Magic orders the MIM top plate above metal5, so extraction counts the metal4 over a unit's
+own top plate as coupling to its bottom plate, 18.8 fF on a 14 x 14 um unit. In silicon the
+top plate lies between the two, and the term does not exist. The extracted netlist carries
+it as one parasitic capacitor between the two plate nets of each capacitor, beside the MIM
+devices. We quote Cin, Cf and Cc without it, as their units alone. The kit's MIM model gives
+a unit 2 fF/um2 over its drawn size plus 0.15 um on each side, which is 400.4 fF for
+14 x 14 um and 812.0 fF for 20 x 20 um at tt, and the silicon value is that times the unit
+count. As a check, the extracted Cin and Cf that the model bench measures (M2), less the
+parasitic capacitor, equal their units alone to within 1 fF.
+
+.. list-table:: MIM capacitors at tt
+   :header-rows: 1
+
+   * - Capacitor
+     - Units
+     - Extracted
+     - Metal4 term (E1)
+     - Silicon
+   * - Cin, each side
+     - 100 of 14 x 14 um
+     - 41.93 pF (M2)
+     - 1.881 pF, 18.8 fF a unit
+     - 40.04 pF
+   * - Cf, each side
+     - 2 of 14 x 14 um
+     - 0.838 pF (M2)
+     - 37.3 fF (Cf+) and 37.4 fF (Cf-)
+     - 0.801 pF
+   * - Cc
+     - 14 of 20 x 20 um
+     - 11.90 pF, units and term
+     - 0.533 pF, 38.0 fF a unit
+     - 11.37 pF
+
+The term raises Cin and Cf alike by 4.7 %, so the ratio of 50.02 on the extracted array (R3)
+is 50.00 in silicon.
 
 .. image:: figures/layout_opamp.png
 
