@@ -25,10 +25,56 @@ vinn inn_source 0 dc 0 ac 0.5 180
 rinn inn_source INN 10k
 cinn inn_source INN 10n
 
+* State that a release leaves
+* These chokes can hold XP at VREF and XN at OUT for DC alone, as S+ and S- leave them at
+* release. Above a microhertz they carry nothing. They stay open (1e30 ohm) unless ngspice's
+* gmin outweighs the devices on those nodes, as it does at 27 C and below.
+rhold_xp VREF hold_xp 1e30
+lhold_xp hold_xp xdut.xchannel.XP 1e24
+rhold_xn OUT hold_xn 1e30
+lhold_xn hold_xn xdut.xchannel.XN 1e24
+
 * Sampling load
 cload OUT VSS 2p
 
 .control
+* Operating point of XP and XN
+* The currents into the held nodes at two values of gmin split what gmin puts on XP and XN
+* from what the devices put there. Where gmin's share is the larger, the operating point with
+* the switches open is the simulator's, and the rows are read with the nodes held where a
+* release leaves them. A transient fallback fails the bench (operating_point.py).
+alter rhold_xp = 1
+alter rhold_xn = 1
+op
+let xp_held = i(lhold_xp)
+let xn_held = i(lhold_xn)
+set xp_held = "$&xp_held"
+set xn_held = "$&xn_held"
+option gmin=1e-16
+op
+option gmin=1e-15
+let xp_gmin_fa = 1e15 * ($xp_held - i(lhold_xp)) / 0.9
+let xn_gmin_fa = 1e15 * ($xn_held - i(lhold_xn)) / 0.9
+let xp_device_fa = 1e15 * $xp_held - xp_gmin_fa
+let xn_device_fa = 1e15 * $xn_held - xn_gmin_fa
+echo "xp_gmin_fa = $&xp_gmin_fa"
+echo "xp_device_fa = $&xp_device_fa"
+echo "xn_gmin_fa = $&xn_gmin_fa"
+echo "xn_device_fa = $&xn_device_fa"
+let held_at_release = (abs(xp_gmin_fa) gt abs(xp_device_fa)) + (abs(xn_gmin_fa) gt abs(xn_device_fa))
+if held_at_release = 0
+  alter rhold_xp = 1e30
+  alter rhold_xn = 1e30
+else
+  let held_at_release = 1
+end
+echo "held_at_release = $&held_at_release"
+op
+let xp_from_vref_mv = 1000 * (v(xdut.xchannel.XP) - v(VREF))
+let xn_from_out_mv = 1000 * (v(xdut.xchannel.XN) - v(OUT))
+echo "xp_from_vref_mv = $&xp_from_vref_mv"
+echo "xn_from_out_mv = $&xn_from_out_mv"
+
 ac dec 20 1e-9 1e6
 let gain = db(v(OUT) / (v(inp_source) - v(inn_source)))
 meas ac gain_db find gain at=100

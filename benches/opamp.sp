@@ -97,7 +97,7 @@ Vpdbsup pdbsup 0 PWL(0 {vdd} 150u {vdd} 150.001u 0)
 XIBsup vdda ibsup_s pdbsup 0 bench_ibias
 XSUP vdda_sup 0 vref outsup outsup ibsup pdsup pdbsup zapcap_opamp
 CLsup outsup 0 2p
-xpark vref outsup outsup vref vdda pdsup pdbsup vdda 0 zapcap_switch
+xpark vref outsup outsup vref vdda 0 pdsup pdbsup vdda 0 zapcap_switch
 
 * ---------------------------------------------------------------- fast-settle step response
 * The settle loop of above (S- and 42 pF) with INP stepped by 10 mV at 20 us.

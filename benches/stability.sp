@@ -7,7 +7,7 @@ xarray INP INN XP XN VREF OUT VSS zapcap_capacitor_array
 xopamp VDDA VSS XP XN_GATE OUT IBIAS PD PD_B zapcap_opamp
 xresistor_plus XP VREF zapcap_pseudoresistor
 xresistor_minus XN OUT zapcap_pseudoresistor
-xswitch XP XN OUT VREF SETTLE_B PARK PARK_B VDDA VSS zapcap_switch
+xswitch XP XN OUT VREF SETTLE_B SETTLE PARK PARK_B VDDA VSS zapcap_switch
 cwire_xp XP VSS 3f
 cwire_xn XN VSS 3f
 cwire_out OUT VSS 25f
@@ -16,6 +16,15 @@ cwire_inp INP VSS 10f
 cwire_inn INN VSS 10f
 cwire_ibias IBIAS VSS 10f
 xbias VDDA VSS PD_B PD IBIAS zapcap_bias
+
+* State that a release leaves
+* These chokes can hold XP at VREF and XN at OUT for DC alone, as S+ and S- leave them at
+* release. Above a microhertz they carry nothing. They stay open (1e30 ohm) unless ngspice's
+* gmin outweighs the devices on those nodes, as it does at 27 C and below.
+rhold_xp VREF hold_xp 1e30
+lhold_xp hold_xp XP 1e24
+rhold_xn OUT hold_xn 1e30
+lhold_xn hold_xn XN 1e24
 
 * Loop break
 vinject XN_GATE XN dc 0 ac 1
@@ -57,6 +66,43 @@ echo "settle_pm_deg = $&settle_pm_deg"
 
 * Amplifier mode: switches open
 alter vsettle dc = 0
+* Operating point of XP and XN
+* The currents into the held nodes at two values of gmin split what gmin puts on XP and XN
+* from what the devices put there. Where gmin's share is the larger, the operating point with
+* the switches open is the simulator's, and the rows are read with the nodes held where a
+* release leaves them. A transient fallback fails the bench (operating_point.py).
+alter rhold_xp = 1
+alter rhold_xn = 1
+op
+let xp_held = i(lhold_xp)
+let xn_held = i(lhold_xn)
+set xp_held = "$&xp_held"
+set xn_held = "$&xn_held"
+option gmin=1e-16
+op
+option gmin=1e-15
+let xp_gmin_fa = 1e15 * ($xp_held - i(lhold_xp)) / 0.9
+let xn_gmin_fa = 1e15 * ($xn_held - i(lhold_xn)) / 0.9
+let xp_device_fa = 1e15 * $xp_held - xp_gmin_fa
+let xn_device_fa = 1e15 * $xn_held - xn_gmin_fa
+echo "xp_gmin_fa = $&xp_gmin_fa"
+echo "xp_device_fa = $&xp_device_fa"
+echo "xn_gmin_fa = $&xn_gmin_fa"
+echo "xn_device_fa = $&xn_device_fa"
+let held_at_release = (abs(xp_gmin_fa) gt abs(xp_device_fa)) + (abs(xn_gmin_fa) gt abs(xn_device_fa))
+if held_at_release = 0
+  alter rhold_xp = 1e30
+  alter rhold_xn = 1e30
+else
+  let held_at_release = 1
+end
+echo "held_at_release = $&held_at_release"
+op
+let xp_from_vref_mv = 1000 * (v(XP) - v(VREF))
+let xn_from_out_mv = 1000 * (v(XN) - v(OUT))
+echo "xp_from_vref_mv = $&xp_from_vref_mv"
+echo "xn_from_out_mv = $&xn_from_out_mv"
+
 ac dec 40 1 100meg
 let loop_gain = -v(XN) / v(XN_GATE)
 let loop_db = db(loop_gain)

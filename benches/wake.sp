@@ -49,6 +49,7 @@ vclock CLK 0 pulse(0 {vdd} 7u 20n 20n 15.24u 30.5176u)
 ven EN 0 pwl(0 0 {enable_time} 0 {enable_time + 20n} {vdd})
 
 .save v(OUT_A) v(VREF_A) v(READY_A) v(OUT_B) v(VREF_B) v(READY_B) v(VDDD)
++ v(xanalog_a.xchannel.XP) v(xanalog_b.xchannel.XP)
 
 .control
 tran 1u 3m 0 2u
@@ -94,6 +95,26 @@ echo "settled_mv = $&settled_mv"
 echo "disabled_mv = $&disabled_mv"
 echo "settled_mv_count0 = $&settled_mv_count0"
 echo "settled_mv_count15 = $&settled_mv_count15"
+
+* Offset after a release, 1 ms after READY, and where the release left XP
+let offset_a = v(OUT_A) - v(VREF_A)
+let offset_b = v(OUT_B) - v(VREF_B)
+let xp_a = v(xanalog_a.xchannel.XP) - v(VREF_A)
+let xp_b = v(xanalog_b.xchannel.XP) - v(VREF_B)
+meas tran release_a find offset_a at=$&end_a
+meas tran release_b find offset_b at=$&end_b
+meas tran released_xp_a find xp_a at=$&end_a
+meas tran released_xp_b find xp_b at=$&end_b
+let release_offset_mv = 1000 * release_a
+if abs(release_b) > abs(release_a)
+  let release_offset_mv = 1000 * release_b
+end
+let released_xp_mv = 1000 * released_xp_a
+if abs(released_xp_b) > abs(released_xp_a)
+  let released_xp_mv = 1000 * released_xp_b
+end
+echo "release_offset_mv = $&release_offset_mv"
+echo "released_xp_mv = $&released_xp_mv"
 .endc
 
 .end

@@ -1,12 +1,12 @@
 * ZAPCAP channel: array, op-amp, pseudo-resistors and switches
 
-.subckt zapcap_channel VDDA VSS VREF INP INN OUT IBIAS PD PD_B SETTLE_B PARK PARK_B
+.subckt zapcap_channel VDDA VSS VREF INP INN OUT IBIAS PD PD_B SETTLE_B SETTLE PARK PARK_B
 
 xarray INP INN XP XN VREF OUT VSS zapcap_capacitor_array
 xopamp VDDA VSS XP XN OUT IBIAS PD PD_B zapcap_opamp
 xresistor_plus XP VREF zapcap_pseudoresistor
 xresistor_minus XN OUT zapcap_pseudoresistor
-xswitch XP XN OUT VREF SETTLE_B PARK PARK_B VDDA VSS zapcap_switch
+xswitch XP XN OUT VREF SETTLE_B SETTLE PARK PARK_B VDDA VSS zapcap_switch
 
 * Estimated wire loads
 * The drawn array holds XP and XN up to its edge and the drawn op-amp its own wiring. What

@@ -1,27 +1,29 @@
 #!/usr/bin/env python3
-"""Input-referred noise of the junction conductance on XP and XN.
+"""Input-referred noise of the junction current on XP and XN.
 
-ngspice's BSIM4 junctions are silent in .noise, so the noise bench writes the operating
-point's junction conductance on each high-impedance node to junctions.txt and this script
-turns it into an input-referred estimate at the corner's temperature (SIGNOFF_TEMP). A conductance G on XP or XN carries 4kTG of
-current noise into the node, which reaches the input as i / (2 pi f Cin).
+ngspice's BSIM4 junctions are silent in .noise. The noise bench writes the devices' own
+current into each high-impedance node (the reverse leakage of the open switch's drain) to
+junctions.txt, and this script turns it into an input-referred estimate. That current has
+shot noise 2qI, and the pseudo-resistor that carries it back to VREF or OUT, biased by the
+same current in weak inversion, adds about the same again, so each node gets 4q|I|. A
+current noise i on XP or XN reaches the input as i / (2 pi f Cin).
 """
 
 import math
 import os
 import sys
 
-BOLTZMANN = 1.380649e-23
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import operating_point  # noqa: E402
+
+ELECTRON = 1.602176634e-19
 
 
-def input_noise_uvrms(conductances, cin, temp_c, f_low=0.5, f_high=500.0):
-    """Integrated input-referred noise in uVrms of junction conductances (S) on XP and XN."""
+def input_noise_uvrms(currents, cin, f_low=0.5, f_high=500.0):
+    """Integrated input-referred noise in uVrms of node currents (A) on XP and XN."""
     if cin <= 0 or f_low <= 0 or f_high <= f_low:
         raise ValueError("need cin > 0 and 0 < f_low < f_high")
-    if any(g < 0 for g in conductances):
-        raise ValueError("a junction conductance is negative")
-    kelvin = temp_c + 273.15
-    current_psd = 4 * BOLTZMANN * kelvin * sum(conductances)
+    current_psd = sum(4 * ELECTRON * abs(current) for current in currents)
     variance = current_psd / (2 * math.pi * cin) ** 2 * (1 / f_low - 1 / f_high)
     return 1e6 * math.sqrt(variance)
 
@@ -37,23 +39,22 @@ def read_junctions(path):
             if len(words) != 2:
                 raise ValueError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
             values[words[0]] = float(words[1])
-    for needed in ("cin", "g_xp", "g_xn"):
+    for needed in ("cin", "i_xp_fa", "i_xn_fa", "input_uvrms"):
         if needed not in values:
             raise ValueError(f"{path}: no {needed}")
     return values
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+    operating_point.main()
     values = read_junctions(os.path.join(folder, "junctions.txt"))
-    if "SIGNOFF_TEMP" not in os.environ:
-        raise ValueError("SIGNOFF_TEMP is not set")
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
-    estimate = input_noise_uvrms([values["g_xp"], values["g_xn"]], values["cin"], temp_c)
+    currents = [1e-15 * values["i_xp_fa"], 1e-15 * values["i_xn_fa"]]
+    estimate = input_noise_uvrms(currents, values["cin"])
     print(f"junction_estimate_uvrms = {estimate:.6g}")
-    if "input_uvrms" in values:
-        total = math.hypot(values["input_uvrms"], estimate)
-        print(f"input_with_junctions_uvrms = {total:.6g}")
+    print(f"input_with_junctions_uvrms = {math.hypot(values['input_uvrms'], estimate):.6g}")
 
 
 if __name__ == "__main__":

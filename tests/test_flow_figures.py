@@ -21,7 +21,7 @@ POWERDOWN_LOG = (CASES / "flow_powerdown_good.log").read_text()
 # The captured report gives 4.877715e-10 W for the sequencer. The test Liberty has inv_1 at
 # 0.1 nW with A high and 0.01 nW with A low, and VPWR at 1.6 V.
 SEQUENCER_NW = 0.4877715
-ANALOG_TOP_NA = (SEQUENCER_NW + 3 * 0.1 + 3 * 0.01) / 1.6
+ANALOG_TOP_NA = (SEQUENCER_NW + 3 * 0.1 + 4 * 0.01) / 1.6
 SINGLE_DRIVER_NA = (SEQUENCER_NW + 0.01) / 1.6
 
 
@@ -139,15 +139,16 @@ def test_driver_state_follows_the_sequencer(tmp_path):
 
 def test_liberty_unit_in_picowatts(tmp_path):
     _, current = powerdown(tmp_path, liberty=LIBERTY.replace('"1nW"', '"1pW"'))
-    assert current == pytest.approx((SEQUENCER_NW + 3 * 0.11e-3) / 1.6, rel=1e-6)
+    assert current == pytest.approx((SEQUENCER_NW + 3 * 0.1e-3 + 4 * 0.01e-3) / 1.6, rel=1e-6)
 
 
-def test_analog_top_has_six_drivers():
+def test_analog_top_has_seven_drivers():
     drivers = flow_figures.read_drivers(ANALOG_TOP)
-    assert len(drivers) == 6
+    assert len(drivers) == 7
     inputs = flow_figures.driver_inputs(drivers, {"pd_b": 0, "park_b": 0, "settle_b": 0, "ready": 0})
-    assert sorted(inputs.values()) == [0, 0, 0, 1, 1, 1]
+    assert sorted(inputs.values()) == [0, 0, 0, 0, 1, 1, 1]
     assert inputs["xpd_inv"] == 0 and inputs["xpd_buf"] == 1
+    assert inputs["xsettle_buf"] == 1 and inputs["xsettle_well"] == 0
 
 
 @pytest.mark.parametrize("cut", ["== state", "== power"])
@@ -242,7 +243,7 @@ def test_script_prints_the_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert printed == {"setup_slack_ns": "24410.0703", "hold_slack_ns": "0.1017",
-                       "route_violations": "0", "powerdown_leakage_ss_100c_na": "0.5111"}
+                       "route_violations": "0", "powerdown_leakage_ss_100c_na": "0.5174"}
 
 
 def test_script_fails_on_a_missing_report(tmp_path):

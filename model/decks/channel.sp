@@ -11,7 +11,7 @@ rvref VREF_SOURCE VREF 100
 
 * Enabled, park and fast-settle released
 xbias VDDA VSS VDDA VSS IBIAS zapcap_bias
-xchannel VDDA VSS VREF INP INN OUT IBIAS VSS VDDA VDDA VSS VDDA zapcap_channel
+xchannel VDDA VSS VREF INP INN OUT IBIAS VSS VDDA VDDA VSS VSS VDDA zapcap_channel
 
 * Leads: 10 kohm || 10 nF each, differential drive
 vinp INP_SOURCE 0 dc 0 ac 0.5

@@ -13,12 +13,12 @@ vref VREF 0 {vref}
 vbase_plus XP_BASE 0 {vref}
 vxp XP XP_BASE dc 0 ac 0
 vfar_plus VREF_PLUS 0 {vref}
-xplus XP VREF_PLUS VREF_PLUS VREF_PLUS VDDA 0 VDDA VDDA 0 zapcap_switch
+xplus XP VREF_PLUS VREF_PLUS VREF_PLUS VDDA 0 0 VDDA VDDA 0 zapcap_switch
 
 vbase_minus XN_BASE 0 {vref}
 vxn XN XN_BASE dc 0 ac 0
 vfar_minus OUT_MINUS 0 {vref}
-xminus VREF XN OUT_MINUS VREF VDDA 0 VDDA VDDA 0 zapcap_switch
+xminus VREF XN OUT_MINUS VREF VDDA 0 0 VDDA VDDA 0 zapcap_switch
 
 .control
 * conductance and capacitance across each switch at the operating point
