@@ -45,3 +45,10 @@ are. Run S2 (``signoff sim`` of the channel bench on the uncommitted variant, 75
 Result: missed at ff and at the 85 C crossing, by up to 0.05 dB. 50 Hz at OUT was 6.5 mV at ff
 against 0.6 mV at tt, from the switches' junctions. The variant also lost the DC point of XP at
 -20 C (Pseudo-resistor, attempt 2).
+
+Correction
+----------
+
+The "lost DC point of XP at -20 C" quoted above came from ngspice's transient fallback in the
+ac bench's gmin 1e-16 pass, not from the circuit (Pseudo-resistor, attempt 2, Correction; run
+S6). The stack of this attempt is the committed pseudo-resistor since run R4.

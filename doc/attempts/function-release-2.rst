@@ -37,3 +37,11 @@ The ss_m20C_1v62 row was not run. The row was met where it was run, with 50 Hz a
 kept, because it broke the DC point at -20 C (upper corner 323 Hz at ss_m20C_1v62, XP at 0.34 V)
 and, by the review's hand analysis, the output offset row (item V1). Stability held (settle
 margin 74.2 deg at ff), and the active current rose from 7.09 to 8.11 uA at tt.
+
+Correction
+----------
+
+The broken DC point at -20 C (XP at 0.34 V, 323 Hz) was read from the ac bench's gmin 1e-16
+pass, which fell back to a transient operating point (Pseudo-resistor, attempt 2, Correction;
+run S6). The reason that stands for not keeping this variant is the buffers' offset current
+into XP and XN (item V1).

@@ -52,3 +52,18 @@ with the op-amp's input taken off XP, so the pull comes from the other devices o
 upper corner fell from 2542 to 1324 Hz. The pfet_01v8 stack had hidden this: its junction
 conductance at -20 C is what held XP there in simulation. Channel tone gain with this variant
 is in attempt 1 of the release row (Function at every release phase, attempt 1).
+
+Correction
+----------
+
+The "lost DC point" above was not the circuit. The ac bench ran a second pass with gmin at
+1e-16 to check the high-pass corner, and in that pass gmin and source stepping both failed
+and ngspice fell back to a transient operating point, which left XP wherever the supply ramp
+had put it. The pass that the rows read, at gmin 1e-15, converged by true gmin stepping with
+XP at VREF. Run S6 (``signoff sim`` of the ac bench at ss_m20C_1v62 on a copy with this stack
+and the switches as they were, 2026-12-25) reads 33.858 dB and 2341 Hz from the converged
+pass, and its log shows "Transient op started" in the 1e-16 pass alone. The committed stack
+of the time falls back in the same pass (XP at 0.48 V in the review's run), so the fault
+retired a working variant. The benches now fail on any transient fallback
+(``scripts/operating_point.py``) and print XP from VREF and XN from OUT. The stack is the
+committed pseudo-resistor since run R4.

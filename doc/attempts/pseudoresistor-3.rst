@@ -18,3 +18,12 @@ buffers. The variant was not kept.
 What is left: the rows need a junction on XP and XN that leaks little at 85 C and a DC path to
 VREF and OUT that still dominates the stray currents on those nodes at -20 C. Neither the
 pfet_01v8 stack (too leaky hot) nor the thick-oxide stack (no anchor cold) gives both.
+
+Correction
+----------
+
+The DC point at -20 C was not lost by the circuit but by ngspice's transient fallback in the
+ac bench's gmin 1e-16 pass (Pseudo-resistor, attempt 2, Correction; run S6). The pass that the
+rows read converged with XP at VREF. The well buffers' offset current (review item V1) is a
+real fault and stands. The pseudo-resistor rows are met with this stack in run R4, with the
+switches' wells driven to VDDA once open (Design review, review of the reworked DC path).
