@@ -122,6 +122,14 @@ build/crossings/%.txt:
 		grep -h "^row\|^$$bench " build/crossings/$*.$$bench.log; done > $@.part
 	@mv $@.part $@
 
+# Mean of OUT under a 5 and a 2 mVpp tone at ff and 85 C, over 2 s (outside CI)
+.PHONY: drift
+drift: all
+	@mkdir -p build/drift
+	@for tone in 0.005 0.002; do \
+		$(call bench_run,signoff/crossings/zapcap_crossings.toml,drift,ff_85C_1v98,build/drift/tone$$tone,--at tone=$$tone); \
+		grep -h "^drift " build/drift/tone$$tone.drift.log; done
+
 plots: all model-records
 	@mkdir -p build/plots
 	@for bench in ac stability wake channel; do \

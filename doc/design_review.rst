@@ -211,3 +211,177 @@ small decks of its own. Its findings:
      - Correct the text.
      - none
      - Change not kept.
+
+Review of the drawn core
+------------------------
+
+The channel with its op-amp and array drawn and extracted was read as netlists, benches,
+layout pictures and extracted netlists, and run in cases of the review's own (a synthetic
+ECG, wake with the mains common mode, supply ripple, an electrode-motion step, a fresh
+mismatch draw). The recorded attempts at C1 were rebuilt on copies and rerun. Its findings,
+and what the named runs show now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run that covers it
+     - Status
+   * - D1
+     - The cold "lost DC point" that retired the pfet_g5v0d10v5 pseudo-resistor (XP at 0.34 to
+       0.41 V at ss_m20C_1v62) was ngspice's transient fallback in the ac bench's gmin 1e-16
+       pass. The converged pass gave XP at VREF, 33.859 dB and 2341 Hz.
+     - record; retired a working design
+     - Records corrected (Pseudo-resistor, attempts 2 and 3; Function at every release phase,
+       attempts 1 and 2; Design failures). Every bench whose rows rest on XP and XN through an
+       operating point fails on a transient fallback (``scripts/operating_point.py``), and
+       prints XP from VREF, XN from OUT and the currents that gmin and the devices put on each.
+     - ``ac``, ``noise``, ``cmrr``, ``offset``, ``stability``, ``steady`` (post check);
+       run S6 reproduces the fallback
+     - Fixed. No fallback in R4.
+   * - D2
+     - With the thick-oxide stack the pseudo-resistor rows are met, but the switches' junctions
+       still rectify at 85 C, and reverse-biasing them through wells on VDDA costs Ron (92 kohm)
+       or, widened, release charge (60.5 mV at ff).
+     - blocks function at 85 C
+     - Thick-oxide pseudo-resistor, and S+ and S- in wells of their own that a small driver
+       ties to VREF or OUT while closed and to VDDA once open (review of the reworked DC path
+       below).
+     - ``function_release`` at every corner, at -90, -45 and 0 deg, and at ss 85 C 1.62 V and
+       ff 85 C 1.62 V (Crossings); ``settle_switch``; ``ready_settled``; ``pseudoresistor_*``
+     - Met in R4.
+   * - D3
+     - Reverse leakage from the switch wells lifts XP and XN 77 to 81 mV at ff in steady state,
+       and no bench sees it.
+     - removes margin
+     - The ``steady`` bench: operating point with the switches open and gmin lowered until the
+       devices set it, over mismatch.
+     - ``steady_offset`` (tt, 30 samples), ``steady_window`` (ff, 30 samples),
+       ``steady_gmin_move``; ss 85 C 1.62 V with the crossings
+     - Met in R4.
+   * - D4
+     - After a 10 mV electrode-motion step OUT needs minutes to return, and nothing restores
+       the channel but EN.
+     - beyond the specification's rows
+     - A restore that recloses the fast-settle switches, with a recovery row.
+     - none yet
+     - Open. Listed in the pending list as ``restore``.
+   * - D5
+     - The sequencer's VDDD leakage was a default-probability figure from a report that mixed
+       corners.
+     - record
+     - OpenSTA on the routed sequencer, one Liberty at a time, inputs and flops at their
+       powered-down values, with the seven switch-driver inverters added from the Liberty.
+     - ``flow`` bench figures ``powerdown_leakage_*_na``, recorded as goals
+     - Fixed. 0.29, 84, 412 and 647 nA at tt 25 C, tt 100 C, ss 100 C and ff 100 C (L1,
+       six drivers; R4 with seven).
+   * - D6
+     - 10 mV of VDDA ripple at 1 kHz reaches OUT as 2.86 mV (44.9 dB of rejection).
+     - beyond the specification's rows
+     - A supply bench at every corner and a statement of the allowed ripple.
+     - none yet
+     - Open. Listed in the pending list as ``supply_rejection``.
+   * - D7
+     - The datasheet quoted Cin, Cf and Cc with Magic's metal4-over-top-plate term and
+       explained the op-amp's gain at 1 kHz by fringe capacitance.
+     - record
+     - Silicon values quoted beside the extracted ones, the fringe explanation dropped.
+     - extracted netlists (E1)
+     - Fixed in the datasheet.
+   * - D8
+     - The op-amp's INP and INN pins sit on different layers and edges, and inside the op-amp
+       INN carries 4.1 fF more than INP.
+     - removes margin
+     - Pins on the edge that faces the array, one layer, mirror positions, gate nets drawn alike;
+       the array's pins moved to match.
+     - extracted op-amp netlist; ``cmrr``
+     - See the Layout section of the datasheet (R4).
+   * - D9
+     - With ideal, balanced leads 2.1 to 2.3 mVpp of 50 Hz reaches OUT (nominal CMRR 73.7 dB);
+       the model read 79.3 dB.
+     - removes margin
+     - The path is the op-amp's: its own common-mode gain and INN's extra input capacitance,
+       about equal and in phase. The model now solves XP, XN and OUT with the 0.84 pF between XP
+       and XN and the op-amp's 2 x 2 input admittance.
+     - ``model`` bench figures ``cmrr_no_mismatch_db`` beside ``channel_cmrr_no_mismatch_db``
+     - Fixed. 73.5, 73.7 and 72.7 dB in the model against 73.75, 73.70 and 72.70 dB on the
+       channel (M2).
+
+Review of the reworked DC path
+------------------------------
+
+The change for C1 and D2 (thick-oxide pseudo-resistor, switch wells driven to VDDA once open)
+was read before it was built by one reviewer who had only the specification and the changed
+plan. The reviewer worked the cases by hand and with small decks of its own around a
+behavioural op-amp. The plan was amended while the review ran: the first cut's low-side well
+switch was a pfet_01v8_lvt gated by SETTLE_B, driven from the first settle inverter, and it
+became an nfet_01v8_lvt gated by a third inverter after SETTLE_B's drive, because the pfet
+leaked into OUT once open and moved the release offset to 2.5 mV at ff (Design failures).
+The reviewer's F5 and F6 concern the first cut. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Test or run that covers it
+     - Status
+   * - F1
+     - At 85 C a large signal shifts OUT's mean: the pseudo-resistor on XN sees the output swing
+       across its exponential junction and channel, so its average current rises and the DC
+       across it falls by about UT ln I0(b/UT) for an output amplitude b. With 5 mVpp at the
+       input OUT's mean rose 20 mV after 0.5 s and 58 mV after 4 s in the reviewer's deck.
+     - removes margin in use; no row of the specification has a signal
+     - A DC path across Cf- whose junctions do not see the output swing, and a row for the
+       shift under a tone.
+     - ``drift`` bench (``make drift``, outside CI): runs W1 and W2
+     - Open. On the channel +137 mV after 2 s with 5 mVpp and +21 mV with 2 mVpp at ff (W1,
+       W2); the design before the rework reached +140 mV within 0.1 s (W3), so the shift is
+       the pseudo-resistor's and the rework only slows it. Listed as ``tone_offset_drift``.
+   * - F2
+     - The plan's lift figures are low: the switch junction leaks 40 fA at 85 C and the
+       devices alone lift XP about 87 mV at ff, 100 mV at ss 85 C 1.62 V and 74 mV at tt. XP
+       can then reach VREF + 192 mV with the common mode.
+     - record
+     - Correct the figures; report the device-only lift beside the rows read at the release
+       state.
+     - ``steady`` (tt and ff), ``ac`` and ``noise`` print the node currents
+     - Taken. The steady bench reads 59 mV at tt and 71 mV at ff with gmin at 1e-19 (R4); the
+       op-amp's gain at the steady XP + 100 mV stays within 0.24 dB of mid-rail at ff.
+   * - F3
+     - The gmin rule fails at tt: the high-pass corner moves 77 % when gmin falls tenfold.
+     - minor
+     - Hold the rule where the devices set the corner.
+     - ``gmin_shift``
+     - Taken as it stood: the row is held at ff_85C_1v98 only (review item V2).
+   * - F4
+     - The junction estimate's 4kTG misses the shot noise of the reverse-biased switch junction
+       (1.24 uVrms against 0.29).
+     - minor
+     - 2qI at the lifted operating point.
+     - ``noise`` bench ``junction_estimate_uvrms``; pytest of the estimate
+     - Fixed. 4q|I| a node from the devices' own current: 1.37 uVrms at ff, 4.24 uVrms with
+       .noise (R4).
+   * - F5
+     - The first cut's low-side well switches (pfet_01v8_lvt, Vgs = 0 once open) leak 215 nA
+       each at ff 85 C from VDDA into VREF and OUT.
+     - record
+     - Longer L, or state the load.
+     - ``switch``, ``wake`` at ff
+     - Fixed before the review ended: the low-side switch is an nfet_01v8_lvt with Vgs = -VREF
+       once open.
+   * - F6
+     - With VDDD off and VDDA up, the first cut's two well switches of a side both conduct, about
+       21 uA a channel.
+     - record
+     - Require VDDD whenever VDDA is up, or drive the wells from VDDA.
+     - none
+     - With the nfet low-side switch, SETTLE at 0 V turns it off, so no path remains. The
+       datasheet states that VDDD is up whenever VDDA is.

@@ -5,26 +5,42 @@ Each entry is a failure met while building the channel, with its cause and the f
 Entries that are still open say so. Figures come from the bench runs that found each
 failure, and a named run (R1, R2, R3, M1) is one of the datasheet's table of runs.
 
-Pseudo-resistor below 1 Tohm at ff and 85 C (open)
----------------------------------------------------
-The two-device pfet_01v8 stack measures 0.27 Tohm at 0 V and 0.064 Tohm with 100 mV
+Pseudo-resistor below 1 Tohm at ff and 85 C
+--------------------------------------------
+The two-device pfet_01v8 stack measured 0.27 Tohm at 0 V and 0.064 Tohm with 100 mV
 forward across it at ff_85C_1v98. The channel at VGS = 0 is about 30 Tohm there, so the
-resistor is really the junction of the XP-side diffusion to its own n-well, which is tied
-to VREF. A middle finger for that diffusion gained 1.7 times. A longer stack does not
-help, because every node of the stack sees the same well, and a well on an inner node
-would leak to the substrate through the well junction. The high-pass corner at ff is
-1.06 Hz (stretch row), the junction noise estimate at ff is 2.8 uVrms, and gain and
-noise still hold there. The row stays open.
+resistor was really the junction of the XP-side diffusion to its own n-well. The stack is
+pfet_g5v0d10v5 now, whose junction leaks about 17 times less: 4.05, 1.26 and 11.4 Tohm at
+ff (R4). A first try at that stack was retired for a DC point that was ngspice's, not the
+circuit's (next entry but one).
 
-Common mode rectified on XP and XN at 85 C (open)
---------------------------------------------------
+Common mode rectified on XP and XN at 85 C
+------------------------------------------
 After the release the op-amp inputs follow the 200 mVpp common mode, so the p+ drains on XP and
-XN swing up to 200 mV forward against their wells on VREF and OUT. At 85 C they rectify it: XP
-walks, 5.4 mV of 50 Hz and 4.4 mV of 100 Hz reach OUT, and the tone gain read 32.5 dB at
-ff_85C_1v98 with the release at a trough (run R2). The pseudo-resistor's drain is the larger
-term and the switches' second. A thick-oxide pseudo-resistor with well buffers for the switches
-met the row but lost the DC point of XP at -20 C, and was not kept (Function at every release
-phase, attempts 1 to 3). The row stays open.
+XN swung up to 200 mV forward against their wells on VREF and OUT. At 85 C they rectified it:
+XP walked, 5.4 mV of 50 Hz and 4.4 mV of 100 Hz reached OUT, and the tone gain read 32.5 dB at
+ff_85C_1v98 with the release at a trough (run R2). The thick-oxide pseudo-resistor removed the
+larger term. The switches' drains now sit in wells of their own, tied to VREF or OUT while the
+switches are closed and to VDDA once they open, so they are reverse-biased by at least 0.5 V
+whatever the common mode does: 33.79 dB at ff with the release at a trough (R4).
+
+Transient fallback read as a lost DC point
+------------------------------------------
+The thick-oxide stack was first dropped because the ac bench at ss_m20C_1v62 found XP at
+0.34 V and the upper corner at 323 Hz. That was the bench's second pass, at gmin 1e-16, where
+gmin and source stepping failed and ngspice solved the operating point by a short transient
+that left XP where the supply ramp put it. The pass that the rows read had converged with XP
+at VREF (run S6). The benches that rest on XP and XN now fail on any transient fallback, and
+the records of the attempts carry the correction.
+
+Low-side well switch leaked into OUT
+------------------------------------
+The first cut of the switched wells tied each well to its low end through a pfet_01v8_lvt
+gated by SETTLE_B. Once the switch opened and the well rose to VDDA, that pfet's source was
+the well and its gate was at VDDD, so Vgs was about zero and it leaked tens of nanoamps from
+VDDA into OUT at ff 85 C. The well's step then coupled into OUT through it, and OUT left the
+release 2.5 mV from VREF at ff (0.2 mV before). An nfet_01v8_lvt gated by SETTLE has
+Vgs = -VREF once open, and the offset is back to 0.21 mV (R4).
 
 Tone at twice the mains frequency
 ---------------------------------
@@ -159,3 +175,16 @@ OUT swings 125 mV about VREF, which puts about 60 mV on each pseudo-resistor dev
 is far from linear, and at 10 Hz its impedance is not small against Cf's. A pseudo-resistor
 that is linear over 125 mV at 85 C is the same problem as the open C1 and pseudo-resistor
 rows. The row is a stretch row and gates nothing.
+
+Switch bench divided by zero with the well on VDDA
+--------------------------------------------------
+With S+'s well on VDDA its off current no longer changes with the voltage across it, and the
+difference of two DC currents 20 mV apart came out exactly zero at ss_m20C_1v62. The off
+resistance comes from an AC run at the operating point now, as the pseudo-resistor's does. It
+reads 1/gmin at every corner, so the open switch conducts less than gmin.
+
+Noise bench's Cin was all of INP's capacitance
+----------------------------------------------
+The array copy that gives Cin to the junction estimate drove INP with every other port on one
+source, so it read all of INP's capacitance, 43.25 pF at tt against 41.93 pF between INP and
+XP. XP of the copy has its own source now, and Cin is read there.
