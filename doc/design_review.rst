@@ -342,7 +342,7 @@ The reviewer's F5 and F6 concern the first cut. Its findings:
      - A DC path across Cf- whose junctions do not see the output swing, and a row for the
        shift under a tone.
      - ``drift`` bench (``make drift``, outside CI): runs W1 and W2
-     - Open. On the channel +137 mV after 2 s with 5 mVpp and +21 mV with 2 mVpp at ff (W1,
+     - Open. On the channel +137 mV after 2 s with 5 mVpp and +20 mV with 2 mVpp at ff (W1,
        W2); the design before the rework reached +140 mV within 0.1 s (W3), so the shift is
        the pseudo-resistor's and the rework only slows it. Listed as ``tone_offset_drift``.
    * - F2
