@@ -29,7 +29,8 @@ xschem/zapcap_capacitor_array.sch: xschem/zapcap_capacitor_array.py
 # Drawn core
 # Each script places the kit's device generators and writes build/layout/CELL.gds.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUTS := build/layout/zapcap_opamp.gds build/layout/zapcap_capacitor_array.gds
+LAYOUTS := build/layout/zapcap_opamp.gds build/layout/zapcap_capacitor_array.gds \
+	build/layout/zapcap_pseudoresistor.gds build/layout/zapcap_switch.gds
 
 layout: $(LAYOUTS)
 
@@ -131,6 +132,9 @@ plots: all model-records
 	$(PYTHON_EXE) scripts/plot_layout.py zapcap_opamp build/layout/zapcap_opamp.gds doc/figures/layout_opamp.png
 	$(PYTHON_EXE) scripts/plot_layout.py zapcap_capacitor_array build/layout/zapcap_capacitor_array.gds \
 		doc/figures/layout_array.png
+	$(PYTHON_EXE) scripts/plot_layout.py zapcap_pseudoresistor build/layout/zapcap_pseudoresistor.gds \
+		doc/figures/layout_pseudoresistor.png 2000
+	$(PYTHON_EXE) scripts/plot_layout.py zapcap_switch build/layout/zapcap_switch.gds doc/figures/layout_switch.png
 
 # Model records at the three corners (outside CI)
 # The records read the block runs that signoff's own model bench leaves in build/model.

@@ -102,7 +102,7 @@ everything that failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics; only the capacitor array's is typed out, by the script beside it |
-| `layout/` | Magic Tcl scripts that draw the op-amp and the capacitor array from the kit's device generators |
+| `layout/` | Magic Tcl scripts that draw the op-amp, the capacitor array, the pseudo-resistor and the switch block from the kit's device generators |
 | `netlist/` | hand-written SPICE for the channel, the analog top and the sequencer's d_cosim block |
 | `rtl/` | the sequencer in SystemVerilog and its d_cosim wrappers |
 | `tb/` | the sequencer's Verilator bench and Icarus reset test |
