@@ -69,3 +69,4 @@ C {lab_pin.sym} 480 0 0 0 {name=l14 lab=PARK_B}
 C {lab_pin.sym} 520 30 0 1 {name=l15 lab=OUT}
 C {lab_pin.sym} 520 0 0 1 {name=l16 lab=VDDA}
 T {Minimum size: the powered-down op-amp leaks nanoamps, far below 1 mV over its on-resistance} 560 -120 0 0 0.2 0.2 {}
+T {Junction areas (ad, as, pd, ps) are those of the drawn layout} -300 20 0 0 0.2 0.2 {}
