@@ -196,8 +196,12 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # Below the array the two halves of each net are joined in metal5. The XP join lies
-# nearer the array than the XN join. These two bars of equal length are the only
-# place where the XN wiring is not the mirror image of the XP wiring.
+# nearer the array than the XN join. Each net leaves its join on a metal4 drop 2 um
+# from the centre line, as INP and INN leave the op-amp 2 um from its pair's axis, so
+# the two wires between the blocks can run straight. Both drops reach up to the XP
+# join, so each passes under both bars. The two bars of equal length and the via at
+# the top of each drop are the only places where the XN wiring is not the mirror
+# image of the XP wiring.
 
 set bottom [expr {-$plate_half}]
 set join(XP) [expr {$bottom - 4.0}]
@@ -211,10 +215,20 @@ foreach net {XP XN} {
     }
 }
 
-# The outer spines carry the pins, and the inner two stop under the lower join.
 set spine_top [expr {$cy($first_row) + $track_offset + 1.0}]
-foreach {net side end} [list XP left $edge XN right $edge XN left [expr {$join(XN) - 0.8}] XP right [expr {$join(XN) - 0.8}]] {
-    rect metal4 [expr {$spine($net,$side) - 0.6}] $end [expr {$spine($net,$side) + 0.6}] $spine_top
+foreach net {XP XN} {
+    foreach side {left right} {
+        rect metal4 [expr {$spine($net,$side) - 0.6}] [expr {$join(XN) - 0.8}] \
+            [expr {$spine($net,$side) + 0.6}] $spine_top
+    }
+}
+
+set pin_offset 2.0
+set drop(XP) [expr {$centre - $pin_offset}]
+set drop(XN) [expr {$centre + $pin_offset}]
+foreach net {XP XN} {
+    rect metal4 [expr {$drop($net) - 0.6}] $edge [expr {$drop($net) + 0.6}] [expr {$join(XP) + 0.6}]
+    via via4 1.2 $drop($net) $join($net)
 }
 
 # Bottom plates
@@ -327,13 +341,13 @@ rect metal3 [expr {$inp_x - 0.5}] $inp_low [expr {$inp_x + 0.5}] [expr {[lmax $i
 rect metal3 [expr {$inn_x - 0.5}] $inn_low [expr {$inn_x + 0.5}] [expr {[lmax $inn_ys] + 0.3}]
 
 # Pins
-# XP and XN sit on the outer spines at the bottom edge, which faces the op-amp, at
-# equal distances from the centre line. VSS is on the middle link of the bottom ring.
+# XP and XN sit at the foot of their drops on the bottom edge, which faces the
+# op-amp's INP and INN. VSS is on the middle link of the bottom ring.
 
 pin INP 1 metal3 [expr {$inp_x - 0.5}] $inp_low [expr {$inp_x + 0.5}] [expr {$inp_low + 1.0}]
 pin INN 2 metal3 [expr {$inn_x - 0.5}] $inn_low [expr {$inn_x + 0.5}] [expr {$inn_low + 1.0}]
-pin XP 3 metal4 [expr {$spine(XP,left) - 0.6}] $edge [expr {$spine(XP,left) + 0.6}] [expr {$edge + 1.2}]
-pin XN 4 metal4 [expr {$spine(XN,right) - 0.6}] $edge [expr {$spine(XN,right) + 0.6}] [expr {$edge + 1.2}]
+pin XP 3 metal4 [expr {$drop(XP) - 0.6}] $edge [expr {$drop(XP) + 0.6}] [expr {$edge + 1.2}]
+pin XN 4 metal4 [expr {$drop(XN) - 0.6}] $edge [expr {$drop(XN) + 0.6}] [expr {$edge + 1.2}]
 set left [expr {[cx 0] - $side_edge}]
 set right [expr {[cx [expr {$columns - 1}]] + $side_edge}]
 pin VREF 5 metal2 $left [expr {$vref_y - 0.25}] [expr {$left + 1.0}] [expr {$vref_y + 0.25}]

@@ -210,11 +210,14 @@ set right_x 46.0
 
 # Input pair, common centroid
 # Each side is four units, ABBA over BAAB, so both halves share one centre in x
-# and in y. Dummies end every row. Row 1's gates take INN on top and INP below,
-# row 2 the reverse, so that the two INP tracks meet between the rows.
+# and in y. Dummies end every row. Every row takes INN on its gates' top contacts and
+# INP on the bottom ones, so the INP wiring is the INN wiring mirrored about the
+# pair's axis between the rows, as are the units and their drains.
 set pair_rows [list \
     1 $pair_y1 {D A B B A D} {viagt 100} \
     2 $pair_y2 {D B A A B D} {viagb 100}]
+set pair_axis [expr {$pair_y2 + 5.785}]
+set gate_left 2.6
 set unit_a 0
 set unit_b 0
 foreach {r y pattern extra} $pair_rows {
@@ -233,24 +236,21 @@ foreach {r y pattern extra} $pair_rows {
     }
     set centres [row pair $pair_x $y $units $extra]
     set ring [expr {$r == 1 ? $y + 5.785 : $y - 5.785}]
-    set innside [expr {$r == 1 ? 1 : -1}]
     foreach unit $units x $centres {
         lassign $unit name role
         switch $role {
             dummy {tie_dummy pair $x $y $ring}
-            A {drain_via pair $x $y $n3; source_via pair $x $y $tail; gate_via pair $x $y $innside}
-            B {drain_via pair $x $y $n1; source_via pair $x $y $tail; gate_via pair $x $y [expr {-$innside}]}
+            A {drain_via pair $x $y $n3; source_via pair $x $y $tail; gate_via pair $x $y 1}
+            B {drain_via pair $x $y $n1; source_via pair $x $y $tail; gate_via pair $x $y -1}
         }
     }
     rect metal1 $pair_x [expr {$ring - 0.115}] [expr {$pair_x + 6 * 5.43}] [expr {$ring + 0.115}]
-    track 3.6 33.0 [expr {$y + $innside * 5.275}]
+    track $gate_left 33.0 [expr {$y + 5.275}]
+    track $gate_left 33.0 [expr {$y - 5.275}]
     track $pair_x 39.8 $n3
     track $pair_x 42.6 $tail
     track $pair_x 41.2 $n1
 }
-set inp_lo [expr {$pair_y2 + 5.275 - 0.2}]
-set inp_hi [expr {$pair_y1 - 5.275 + 0.2}]
-rect metal2 1.0 $inp_lo 34.0 $inp_hi
 
 # VSS strap along the pair's left ring, joining its two ring rails
 rect metal1 [expr {$pair_x - 0.15}] $vss_y [expr {$pair_x + 0.15}] [expr {$pair_y1 + 5.785}]
@@ -351,10 +351,22 @@ trunk 41.0 [expr {$n1_y - 0.2}] [expr {$mirror_n1 + 0.2}] \
     [list $n1_y [expr {$pair_y2 - 3.0}] [expr {$pair_y1 - 3.0}] [expr {$second_y + 1.14}] $mirror_n1]
 trunk 42.4 [expr {$bias_tail - 0.2}] [expr {$pair_y1 + 0.2}] [list $bias_tail $pair_y2 $pair_y1]
 trunk 43.8 [expr {$bias_ibias - 0.2}] [expr {$bias_y + 2.12 + 0.2}] [list $bias_ibias [expr {$bias_y + 2.12}]]
-trunk 4.0 [expr {$pair_y2 - 5.275 - 0.2}] [expr {$pair_y1 + 5.275 + 0.2}] \
-    [list [expr {$pair_y2 - 5.275}] [expr {$pair_y1 + 5.275}]]
+
+# Gate trunks
+# Both nets have one track on each side of the pair's axis, so their trunks overlap
+# across it and can't lie on one x. INN's trunk is 1 um further out than INP's, and
+# every gate track runs out past both trunks, so each trunk crosses one track of the
+# other net. That offset is the only place where the two nets are not mirror images.
+set inn_x 3.0
+set inp_x 4.0
+trunk $inn_x [expr {$pair_y2 + 5.275 - 0.2}] [expr {$pair_y1 + 5.275 + 0.2}] \
+    [list [expr {$pair_y2 + 5.275}] [expr {$pair_y1 + 5.275}]]
+trunk $inp_x [expr {$pair_y2 - 5.275 - 0.2}] [expr {$pair_y1 - 5.275 + 0.2}] \
+    [list [expr {$pair_y2 - 5.275}] [expr {$pair_y1 - 5.275}]]
 
 # N1 down to the resistor's left end
+# The jog passes 2 um under INP's lower gate track and takes about 0.6 fF of INP's
+# capacitance to VSS over to N1. INP's total stays equal to INN's.
 track [expr {$rz_left - 0.6}] 41.2 $n1_y
 rect metal2 [expr {$rz_left - 0.53}] [expr {$rz0_y - 0.18}] [expr {$rz_left - 0.27}] $n1_y
 via 1 [expr {$rz_left - 0.4}] $rz0_y
@@ -369,11 +381,23 @@ track [expr {$mpd_x - 0.13}] 128.0 $pd_y
 set pdb_y [expr {$mpu_y + 0.35}]
 rect metal2 [expr {$mpu1_x - 0.13}] [expr {$pdb_y - 0.18}] 128.0 [expr {$pdb_y + 0.18}]
 
+# Input stubs
+# INP and INN leave on metal4 at the left edge, the same distance below and above the
+# pair's axis. In the channel the op-amp is to be turned a quarter turn clockwise, so
+# that this edge faces XP and XN on the array's bottom edge. Both stubs run on to
+# INP's trunk, the inner one.
+set pin_offset 2.0
+foreach net {INP INN} side {-1 1} x [list $inp_x $inn_x] {
+    set y [expr {$pair_axis + $side * $pin_offset}]
+    rect metal4 1.0 [expr {$y - 0.3}] [expr {$inp_x + 0.3}] [expr {$y + 0.3}]
+    via 3 $x $y
+}
+
 # Ports
 pin VDDA metal1 $right_x [expr {$mirror_ring - 0.115}] [expr {$right_x + 1.0}] [expr {$mirror_ring + 0.115}]
 pin VSS metal1 $pair_x [expr {$vss_y - 0.115}] [expr {$pair_x + 1.0}] [expr {$vss_y + 0.115}]
-pin INP metal2 1.0 $inp_lo 2.0 $inp_hi
-pin INN metal3 3.8 60.0 4.2 61.0
+pin INP metal4 1.0 [expr {$pair_axis - $pin_offset - 0.3}] 2.0 [expr {$pair_axis - $pin_offset + 0.3}]
+pin INN metal4 1.0 [expr {$pair_axis + $pin_offset - 0.3}] 2.0 [expr {$pair_axis + $pin_offset + 0.3}]
 pin OUT metal3 91.3 47.5 91.7 48.5
 pin IBIAS metal3 43.6 52.5 44.0 53.5
 pin PD metal2 127.0 [expr {$pd_y - 0.2}] 128.0 [expr {$pd_y + 0.2}]
