@@ -262,3 +262,41 @@ Blocks
      - 0.6168
      - 0.2085
      - 50.02
+
+The reworked DC path at the 85 C crossings
+------------------------------------------
+
+After the rework of XP and XN (thick-oxide pseudo-resistor, switch wells driven to VDDA once
+open), the rows that rest on the 85 C junctions were run again at the two 85 C crossings at
+low supply. This is run X2: ``signoff sim`` of signoff/crossings/zapcap_crossings.toml at
+commit 184621b on 2026-12-25, for the channel bench with the release at -90, -45 and 0 deg,
+the steady bench (30 mismatch samples) and the pseudoresistor bench. The op-amp and array were
+extracted, the pseudo-resistor and switch block were schematics. Every row holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_85C_1v62
+     - ff_85C_1v62
+   * - Tone gain, release at -90 / -45 / 0 deg (dB)
+     - 33.817 / 33.835 / 33.888
+     - 33.795 / 33.805 / 33.861
+   * - 50 Hz at OUT, release at -90 deg (mV)
+     - 2.16
+     - 2.29
+   * - Pseudo-resistor r0 / r50p / r50n (Tohm)
+     - 6.67 / 1.77 / 18.6
+     - 4.76 / 1.54 / 13.1
+   * - Steady XP from VREF, 30 samples (mV)
+     - 84.0 to 87.6
+     - 76.1 to 81.2
+   * - Steady OUT from VREF, 30 samples (mV)
+     - -2.31 to 2.08
+     - -4.77 to 3.30
+   * - Op-amp gain at steady XP -/+ 100 mV against mid-rail, worst of 30 (dB)
+     - -0.92
+     - -0.38
+   * - gmin's move of the steady state, worst of 30 (mV)
+     - 0.007
+     - 0.016
