@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.channel import TERMINALS, CapacitorArray, Channel, Conductance, OpAmp
+from model.channel import TERMINALS, CapacitorArray, Channel, Conductance, OpAmp, rest_point
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
@@ -27,6 +27,8 @@ set wr_vecnames
 ARRAY_SOURCES = ("vinp", "vinn", "vxp", "vxn", "vvref", "vout")
 ARRAY_FREQUENCY = 100.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# ngspice's note when gmin and source stepping both failed on a point
+FALLBACK = "Transient op started"
 
 
 class SimulationError(RuntimeError):
@@ -180,19 +182,27 @@ def simulate_array(folder, simulate=True):
 
 
 def simulate_leaks(folder, simulate=True):
+    """The pseudo-resistor and the open S+ and S-, each as current from its XP or XN side:
+    the sweeps at the kit's gmin, and those at the lowered gmin for the rest point."""
     folder = Path(folder)
 
-    def leak(log, name, current):
-        table = read_table(folder / f"{name}_iv.txt", ["v-sweep", current])
-        return Conductance(table["v-sweep"].real[1:], table[current].real[1:],
-                           read_figure(log, f"{name}_siemens"), read_figure(log, f"{name}_farads"))
+    def leak(log, name, current, table_name):
+        table = read_table(folder / table_name, ["v-sweep", current])
+        voltage = table["v-sweep"].real[1:]
+        if voltage.size < 2 or np.any(np.diff(voltage) <= 0):
+            raise SimulationError(f"{table_name} is not a rising sweep")
+        return Conductance(voltage, table[current].real[1:],
+                           read_figure(log, f"{name}_siemens"), read_figure(log, f"{name}_farads"),
+                           converged=FALLBACK not in log)
 
-    log = run_deck("pseudoresistor.sp", folder, simulate)
-    resistor = leak(log, "pseudoresistor", "-i(va)")
-    log = run_deck("switch.sp", folder, simulate)
-    plus = leak(log, "switch_plus", "-i(vxp)")
-    minus = leak(log, "switch_minus", "-i(vxn)")
-    return resistor + plus, resistor + minus
+    sweeps = {}
+    for deck, parts in (("pseudoresistor.sp", (("pseudoresistor", "-i(va)"),)),
+                        ("switch.sp", (("switch_plus", "-i(vxp)"), ("switch_minus", "-i(vxn)")))):
+        log = run_deck(deck, folder, simulate)
+        for name, current in parts:
+            sweeps[name] = (leak(log, name, current, f"{name}_iv.txt"),
+                            leak(log, name, current, f"{name}_low_gmin_iv.txt"))
+    return sweeps["pseudoresistor"], sweeps["switch_plus"], sweeps["switch_minus"]
 
 
 @dataclass
@@ -216,8 +226,13 @@ def simulate_channel(folder, simulate=True):
 def build_channel(folder, temperature_c, simulate=True):
     opamp = simulate_opamp(folder, simulate)
     array = simulate_array(folder, simulate)
-    leak_plus, leak_minus = simulate_leaks(folder, simulate)
-    return Channel(opamp, array, leak_plus, leak_minus, temperature=temperature_c + 273.15)
+    (resistor, resistor_low), (plus, plus_low), (minus, minus_low) = simulate_leaks(folder, simulate)
+    try:
+        rest_plus, rest_minus = rest_point(resistor_low, plus_low), rest_point(resistor_low, minus_low)
+    except ValueError as problem:
+        raise SimulationError(f"rest point: {problem}") from None
+    return Channel(opamp, array, resistor + plus, resistor + minus, temperature=temperature_c + 273.15,
+                   rest_plus=rest_plus, rest_minus=rest_minus)
 
 
 def prepare(folder, header, netlist):

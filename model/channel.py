@@ -6,7 +6,12 @@ from functools import cached_property
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
 MIDBAND_HZ = 100.0
+
+# Rest point: local fits within this much of it, and the leakage it needs over their scatter
+REST_WINDOW = 0.01
+REST_MARGIN = 10.0
 
 # Terminal order of the array's capacitance matrix
 TERMINALS = ("INP", "INN", "XP", "XN", "VREF", "OUT")
@@ -104,20 +109,116 @@ class CapacitorArray:
 @dataclass
 class Conductance:
     """A two-terminal leak measured as current against voltage, with its zero-bias slope and
-    the capacitance that comes with it."""
+    the capacitance that comes with it. Converged is false when ngspice fell back on a
+    transient op for any point of the sweep."""
 
     voltage: np.ndarray
     current: np.ndarray
     zero_bias: float
     capacitance: float = 0.0
+    converged: bool = True
 
     def at(self, voltage):
         return np.interp(voltage, self.voltage, self.current)
 
+    def local_fit(self, centre, degree):
+        """Polynomial in (V - centre) through the sweep's points within REST_WINDOW of centre,
+        and the rms scatter of those points about it."""
+        near = np.abs(self.voltage - centre) <= REST_WINDOW * (1 + 1e-9)
+        if np.count_nonzero(near) < degree + 3:
+            raise ValueError(f"the sweep has too few points within {1e3 * REST_WINDOW:g} mV "
+                             f"of {1e3 * centre:.1f} mV")
+        offset = self.voltage[near] - centre
+        coefficients = np.polyfit(offset, self.current[near], degree)
+        scatter = float(np.sqrt(np.mean((self.current[near] - np.polyval(coefficients, offset)) ** 2)))
+        return coefficients, scatter
+
     def __add__(self, other):
         voltage = np.union1d(self.voltage, other.voltage)
         return Conductance(voltage, self.at(voltage) + other.at(voltage),
-                           self.zero_bias + other.zero_bias, self.capacitance + other.capacitance)
+                           self.zero_bias + other.zero_bias, self.capacitance + other.capacitance,
+                           self.converged and other.converged)
+
+
+@dataclass
+class RestPoint:
+    """Where XP or XN settles once its switch is open: the voltage across the leak (node less
+    far end) at which the pseudo-resistor returns the switch's own leakage, and the whole
+    leak's conductance there. Reason says why the sweeps do not resolve it, if they do not."""
+
+    voltage: float
+    leakage: float
+    conductance: float
+    floor: float
+    reason: str = ""
+
+    @property
+    def resolved(self):
+        return not self.reason
+
+
+def rest_point(resistor, switch):
+    """The rest point of a node from the I-V sweeps of its pseudo-resistor and open switch.
+
+    Both currents flow from the node into the device, so the switch's leakage into the node
+    is minus its current. The switch's sweep is taken as a straight line, and the resistor's as
+    a quintic, within REST_WINDOW of the point, so that the solver's rounding (a few attoamps on
+    the switch) neither splits the crossing nor sets the slope. The point is resolved when
+    the leakage there is REST_MARGIN times the scatter of both sweeps about those fits.
+    """
+    nan = float("nan")
+
+    # Leakage at 0 V
+    if not switch.converged:
+        return RestPoint(nan, nan, nan, np.inf, "ngspice fell back on a transient op in the switch's sweep")
+    line, scatter = switch.local_fit(0.0, 1)
+    if abs(line[-1]) < REST_MARGIN * scatter:
+        return RestPoint(nan, -line[-1], nan, scatter,
+                         f"the switch's leakage, {-1e15 * line[-1]:.2g} fA at 0 V, is within "
+                         f"{REST_MARGIN:g} times the sweep's scatter of {1e15 * scatter:.2g} fA")
+    if not resistor.converged:
+        return RestPoint(nan, -line[-1], nan, np.inf,
+                         "ngspice fell back on a transient op in the pseudo-resistor's sweep")
+
+    # Crossing on the resistor's grid, with the switch's line refitted about each estimate
+    centre = 0.0
+    for _ in range(10):
+        line, _ = switch.local_fit(centre, 1)
+        total = resistor.current + np.polyval(line, resistor.voltage - centre)
+        rising = np.flatnonzero((total[:-1] < 0) & (total[1:] >= 0))
+        falling = np.flatnonzero((total[:-1] > 0) & (total[1:] <= 0))
+        if rising.size != 1 or falling.size != 0:
+            raise ValueError(f"the leak's current rises through zero {rising.size} times and falls "
+                             f"through it {falling.size} times over the sweep, so it has no single "
+                             "rest point")
+        k = rising[0]
+        low, high = resistor.voltage[k], resistor.voltage[k + 1]
+        estimate = low - total[k] * (high - low) / (total[k + 1] - total[k])
+        settled = abs(estimate - centre) < 0.01 * REST_WINDOW
+        centre = estimate
+        if settled:
+            break
+    else:
+        raise ValueError("the rest point does not settle")
+
+    # Newton's method on the local fits, then the slope there
+    line, switch_scatter = switch.local_fit(centre, 1)
+    curve, resistor_scatter = resistor.local_fit(centre, 5)
+    total = np.polyadd(curve, line)
+    slope = np.polyder(total)
+    offset = 0.0
+    for _ in range(20):
+        offset -= np.polyval(total, offset) / np.polyval(slope, offset)
+    if not abs(offset) < REST_WINDOW:
+        raise ValueError(f"the local fits put the rest point outside {1e3 * REST_WINDOW:g} mV "
+                         f"of the crossing at {1e3 * centre:.1f} mV")
+    leakage = -float(np.polyval(line, offset))
+    floor = float(np.hypot(switch_scatter, resistor_scatter))
+    rest = RestPoint(centre + offset, leakage, float(np.polyval(slope, offset)), floor)
+    if abs(leakage) < REST_MARGIN * floor:
+        rest.reason = (f"the leakage at rest, {1e15 * leakage:.2g} fA, is within {REST_MARGIN:g} "
+                       f"times the sweeps' scatter of {1e15 * floor:.2g} fA")
+    return rest
 
 
 @dataclass
@@ -130,6 +231,24 @@ class Channel:
     temperature: float = 300.15
     lead_resistance: float = 10e3
     lead_capacitance: float = 10e-9
+    # Where the leaks settle once the switches open; without them the leaks are taken at 0 V
+    rest_plus: RestPoint | None = None
+    rest_minus: RestPoint | None = None
+
+    # Leaks at rest
+    @property
+    def conductance_plus(self):
+        return _conductance_at_rest(self.leak_plus, self.rest_plus)
+
+    @property
+    def conductance_minus(self):
+        return _conductance_at_rest(self.leak_minus, self.rest_minus)
+
+    @property
+    def leakage(self):
+        """The switches' leakage into XP and XN at rest, in magnitude, where resolved."""
+        return sum(abs(rest.leakage) for rest in (self.rest_plus, self.rest_minus)
+                   if rest is not None and rest.resolved)
 
     # Capacitances
     @cached_property
@@ -176,8 +295,8 @@ class Channel:
         gain = self.opamp.open_loop(frequency)
         common = self.opamp.common_mode(frequency)
         pins = self.opamp.input_admittance(frequency)
-        g_plus = self.leak_plus.zero_bias
-        g_minus = self.leak_minus.zero_bias
+        g_plus = self.conductance_plus
+        g_minus = self.conductance_minus
         matrix = np.zeros((frequency.size, 3, 3), dtype=complex)
         drive = np.zeros((frequency.size, 3), dtype=complex)
 
@@ -232,7 +351,7 @@ class Channel:
     # Corners
     def highpass_hz(self):
         # The leak across Cf- sets the corner. The XP side's lies C(XP)/Cf+ times lower.
-        return self.leak_minus.zero_bias / (2 * np.pi * self.feedback_capacitance)
+        return self.conductance_minus / (2 * np.pi * self.feedback_capacitance)
 
     def lowpass_hz(self):
         """Where the gain falls 3 dB below its value at 100 Hz, as the ac bench reads it."""
@@ -263,8 +382,11 @@ class Channel:
         four_kt = 4 * BOLTZMANN * self.temperature
         opamp = self.opamp.input_noise(frequency) * np.reshape(self.noise_gain(frequency),
                                                                np.shape(frequency))
-        # A current into XP or XN reaches the input as i / (2 pi f Cin).
-        leak_current = four_kt * (self.leak_plus.zero_bias + self.leak_minus.zero_bias)
+        # A current into XP or XN reaches the input as i / (2 pi f Cin). Besides the leaks'
+        # 4kTG at rest, each node carries shot noise 2qI of the switch's leakage and as much
+        # again from the pseudo-resistor that returns it, as in the noise bench's estimate.
+        leak_current = (four_kt * (self.conductance_plus + self.conductance_minus)
+                        + 4 * ELECTRON * self.leakage)
         leak = np.sqrt(leak_current) / (2 * np.pi * frequency * self.input_capacitance)
         lead_impedance = self.lead_resistance / (1 + 2j * np.pi * frequency
                                                  * self.lead_resistance * self.lead_capacitance)
@@ -323,6 +445,15 @@ class Channel:
 
     def thd_pct(self, amplitude_pp=5e-3, frequency=10.0, periods=20, steps=1000):
         return harmonic_distortion_pct(self.output_waveform(amplitude_pp, frequency, periods, steps))
+
+
+def _conductance_at_rest(leak, rest):
+    # An unresolved rest point leaves the 0 V figure, which below 85 C is mostly gmin's and so
+    # larger than the devices' own. Its 4kTG then outweighs the shot noise of any leakage
+    # that the sweeps cannot resolve.
+    if rest is not None and rest.resolved:
+        return rest.conductance
+    return leak.zero_bias
 
 
 def harmonic_distortion_pct(period, harmonics=10):

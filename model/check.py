@@ -34,6 +34,19 @@ def main():
             "channel_cmrr_no_mismatch_db": run.cmrr_db,
             "thd_pct": channel.thd_pct(5e-3, 10.0),
         }
+
+        # Rest point, where the sweeps resolve it
+        # S+ and S- are alike, so the leakage into XP stands for both.
+        notes = []
+        rests = {"xp": channel.rest_plus, "xn": channel.rest_minus}
+        figures["lift_resolved"] = float(all(rest.resolved for rest in rests.values()))
+        for node, rest in rests.items():
+            if rest.resolved:
+                figures[f"{node}_lift_mv"] = rest.voltage * 1e3
+            else:
+                notes.append(f"{node.upper()} lift not resolved: {rest.reason}")
+        if channel.rest_plus.resolved:
+            figures["leak_fa"] = channel.rest_plus.leakage * 1e15
     except (KeyError, ValueError, SimulationError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
@@ -43,6 +56,8 @@ def main():
             print(f"model: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(note)
     return 0
 
 

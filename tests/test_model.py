@@ -7,9 +7,9 @@ import pytest
 
 from model import check
 from model.blocks import (ARRAY_SOURCES, SimulationError, read_figure, read_table, simulate_array,
-                          simulate_channel, simulate_opamp)
-from model.channel import (BOLTZMANN, TERMINALS, CapacitorArray, Channel, Conductance, OpAmp,
-                           harmonic_distortion_pct)
+                          simulate_channel, simulate_leaks, simulate_opamp)
+from model.channel import (BOLTZMANN, ELECTRON, TERMINALS, CapacitorArray, Channel, Conductance, OpAmp,
+                           RestPoint, harmonic_distortion_pct, rest_point)
 
 CIN, CF = 41e-12, 0.82e-12
 CASES = Path(__file__).parent / "cases"
@@ -439,3 +439,172 @@ def test_check_without_signoff_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert check.main() == 1
+
+
+# Rest point
+SWEEP = np.linspace(-0.6, 0.6, 1201)
+THERMAL = 0.03
+SATURATION = 8e-15
+
+
+def exponential(saturation=SATURATION, thermal=THERMAL):
+    # I = I0 (exp(V / U) - 1), with the slope I0 / U at 0 V
+    return Conductance(SWEEP, saturation * (np.exp(SWEEP / thermal) - 1), saturation / thermal)
+
+
+def constant(leakage, scatter=0.0, seed=1):
+    """An open switch that leaks a fixed current into the node, with rounding of a given rms."""
+    rounding = scatter * np.random.default_rng(seed).standard_normal(SWEEP.size)
+    return Conductance(SWEEP, -leakage + rounding, 0.0)
+
+
+@pytest.mark.parametrize("leakage", [40e-15, 80e-15])
+def test_rest_point_of_an_exponential_against_a_constant_leak(leakage):
+    rest = rest_point(exponential(), constant(leakage))
+    assert rest.resolved
+    assert rest.voltage == pytest.approx(THERMAL * math.log(1 + leakage / SATURATION), abs=1e-6)
+    assert rest.conductance == pytest.approx((leakage + SATURATION) / THERMAL, rel=1e-3)
+    assert rest.leakage == pytest.approx(leakage, rel=1e-9)
+
+
+def test_rest_point_sees_through_the_rounding_of_the_sweeps():
+    # 40 fA with 2 aA rms of rounding on the switch, as ngspice leaves it at ff
+    rest = rest_point(exponential(), constant(40e-15, scatter=2e-18))
+    assert rest.resolved
+    assert rest.voltage == pytest.approx(THERMAL * math.log(1 + 40e-15 / SATURATION), abs=2e-5)
+    assert rest.conductance == pytest.approx((40e-15 + SATURATION) / THERMAL, rel=1e-2)
+    assert rest.floor == pytest.approx(2e-18, rel=0.5)
+
+
+def test_no_leak_gives_no_lift():
+    rest = rest_point(exponential(), constant(0.0))
+    assert rest.voltage == pytest.approx(0.0, abs=1e-7)
+    assert rest.conductance == pytest.approx(SATURATION / THERMAL, rel=1e-3)
+    # nothing to tell from zero, so the channel keeps the leak at 0 V
+    assert not rest.resolved
+    model = channel(leak_minus=exponential(), rest_minus=rest)
+    assert model.highpass_hz() == pytest.approx(SATURATION / THERMAL / (2 * math.pi * CF), rel=1e-9)
+
+
+def test_leak_out_of_the_node_pulls_it_below():
+    # the exponential saturates at -I0, so a leak out of the node below I0 finds a rest point
+    rest = rest_point(exponential(), constant(-4e-15))
+    assert rest.resolved
+    assert rest.voltage == pytest.approx(THERMAL * math.log(1 - 4e-15 / SATURATION), abs=1e-6)
+    assert rest.voltage < 0
+    assert rest.conductance == pytest.approx((SATURATION - 4e-15) / THERMAL, rel=1e-3)
+    assert rest.leakage == pytest.approx(-4e-15, rel=1e-9)
+
+
+def test_leak_out_of_the_node_beyond_saturation_has_no_rest_point():
+    with pytest.raises(ValueError):
+        rest_point(exponential(), constant(-2 * SATURATION))
+
+
+def test_leak_within_the_rounding_is_not_resolved():
+    # 0.8 aA under 1.5 aA rms, as at ss: no lift is given
+    rest = rest_point(exponential(1e-19), constant(0.8e-18, scatter=1.5e-18))
+    assert not rest.resolved
+    assert "scatter" in rest.reason
+    assert math.isnan(rest.voltage)
+
+
+def test_transient_fallback_in_a_sweep_is_not_resolved():
+    resistor = exponential()
+    resistor.converged = False
+    rest = rest_point(resistor, constant(40e-15))
+    assert not rest.resolved
+    assert "transient" in rest.reason
+    switch = constant(40e-15)
+    switch.converged = False
+    assert not rest_point(exponential(), switch).resolved
+
+
+def test_sweep_too_coarse_for_the_local_fits_fails():
+    coarse = np.linspace(-0.6, 0.6, 13)
+    resistor = Conductance(coarse, SATURATION * (np.exp(coarse / THERMAL) - 1), 0.0)
+    with pytest.raises(ValueError):
+        rest_point(resistor, Conductance(coarse, np.full(13, -40e-15), 0.0))
+
+
+def test_highpass_takes_the_conductance_at_rest():
+    lifted = RestPoint(0.07, 40e-15, 1e-12, 1e-18)
+    model = channel(leak_minus=leak(2.5e-13), rest_minus=lifted)
+    assert model.highpass_hz() == pytest.approx(1e-12 / (2 * math.pi * CF), rel=1e-9)
+    unresolved = RestPoint(float("nan"), 1e-19, float("nan"), 1e-18, "below the rounding")
+    model = channel(leak_minus=leak(2.5e-13), rest_minus=unresolved)
+    assert model.highpass_hz() == pytest.approx(2.5e-13 / (2 * math.pi * CF), rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_leak_noise_at_rest_adds_shot_noise_of_either_sign(sign):
+    plus = RestPoint(0.07, sign * 40e-15, 1e-12, 1e-18)
+    minus = RestPoint(0.07, sign * 20e-15, 3e-12, 1e-18)
+    model = channel(opamp=opamp(noise=0.0), leak_plus=leak(1e-13), leak_minus=leak(1e-13),
+                    rest_plus=plus, rest_minus=minus)
+    power = 4 * BOLTZMANN * 300.0 * 4e-12 + 4 * ELECTRON * 60e-15
+    assert model.noise_density(2.0) == pytest.approx(math.sqrt(power) / (2 * math.pi * 2.0 * CIN), rel=1e-6)
+
+
+def test_unresolved_rest_adds_no_shot_noise():
+    unresolved = RestPoint(float("nan"), 40e-15, float("nan"), 1e-14, "below the rounding")
+    model = channel(opamp=opamp(noise=0.0), leak_plus=leak(1e-13), leak_minus=leak(3e-13),
+                    rest_plus=unresolved, rest_minus=unresolved)
+    power = 4 * BOLTZMANN * 300.0 * 4e-13
+    assert model.noise_density(2.0) == pytest.approx(math.sqrt(power) / (2 * math.pi * 2.0 * CIN), rel=1e-6)
+
+
+# Reading the leaks
+def leaks_folder(tmp_path):
+    # the ff_85C_1v98 runs, the lowered-gmin sweeps cut to +/-0.2 V
+    folder = tmp_path / "leaks"
+    shutil.copytree(CASES / "model_leaks", folder)
+    return folder
+
+
+def test_rest_point_read_from_the_ff_runs_matches_the_steady_bench(tmp_path):
+    # the steady bench puts XP 71.3 mV above VREF at ff with gmin at 1e-19
+    (resistor, resistor_low), (plus, plus_low), _ = simulate_leaks(leaks_folder(tmp_path), simulate=False)
+    rest = rest_point(resistor_low, plus_low)
+    assert rest.resolved
+    assert rest.voltage == pytest.approx(0.0713, abs=0.5e-3)
+    assert rest.leakage == pytest.approx(39.6e-15, rel=0.01)
+    # the slope at rest is four times the one at 0 V, which the ac run gives
+    assert rest.conductance / resistor.zero_bias == pytest.approx(3.83, rel=0.02)
+    assert plus.zero_bias == pytest.approx(1.49126e-18)
+
+
+def test_missing_low_gmin_sweep_fails(tmp_path):
+    folder = leaks_folder(tmp_path)
+    (folder / "switch_minus_low_gmin_iv.txt").unlink()
+    with pytest.raises(SimulationError):
+        simulate_leaks(folder, simulate=False)
+
+
+def test_garbled_low_gmin_sweep_fails(tmp_path):
+    folder = leaks_folder(tmp_path)
+    path = folder / "pseudoresistor_low_gmin_iv.txt"
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].split()[0] + " 3.8e-14fA"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError):
+        simulate_leaks(folder, simulate=False)
+
+
+def test_sweep_out_of_order_fails(tmp_path):
+    folder = leaks_folder(tmp_path)
+    path = folder / "switch_plus_low_gmin_iv.txt"
+    lines = path.read_text().splitlines()
+    lines[10], lines[11] = lines[11], lines[10]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError):
+        simulate_leaks(folder, simulate=False)
+
+
+def test_fallback_in_the_log_leaves_the_rest_point_unresolved(tmp_path):
+    folder = leaks_folder(tmp_path)
+    log = folder / "pseudoresistor.log"
+    log.write_text(log.read_text() + "Note: Transient op started\nNote: Transient op finished successfully\n")
+    _, (_, resistor_low), (_, plus_low), _ = (None, *simulate_leaks(folder, simulate=False))
+    assert not resistor_low.converged
+    assert not rest_point(resistor_low, plus_low).resolved

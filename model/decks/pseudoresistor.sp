@@ -21,5 +21,14 @@ echo "pseudoresistor_farads = $&capacitance"
 * one step early and that point is dropped.
 dc va -0.61 0.6 0.01
 wrdata pseudoresistor_iv.txt -i(va)
+
+* The same with gmin lowered, for the rest point
+* At 27 C gmin's 1e-15 S carries as much current near 0 V as the devices do, so the rest point
+* is taken from this sweep at 1e-19, as the steady bench runs, in 1 mV steps. At -20 C ngspice
+* falls back on a transient op at some of its points, which are then off by up to 100 pA, so
+* the distortion run keeps the sweep above and the model leaves such a rest point unresolved.
+option gmin=1e-19
+dc va -0.601 0.6 0.001
+wrdata pseudoresistor_low_gmin_iv.txt -i(va)
 .endc
 .end
