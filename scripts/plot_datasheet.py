@@ -20,7 +20,7 @@ RUNS = Path("build/plots")
 RECORDS = Path("build/model/records.json")
 FIGURES = Path("doc/figures")
 CORNER = "tt_27C_1v80"
-SOURCE = "extracted op-amp and array"
+SOURCE = "extracted core"
 
 
 def columns(path):
