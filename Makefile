@@ -34,7 +34,7 @@ LAYOUTS := build/layout/zapcap_opamp.gds build/layout/zapcap_capacitor_array.gds
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 < /dev/null
 	@test -f build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }

@@ -4,46 +4,8 @@ drc off
 snap internal
 load zapcap_opamp
 
-# Helpers
-# Coordinates are in um on the 5 nm grid. Device offsets below are read from the
-# generated cells, relative to each cell's origin (the centre of its guard ring).
-
-proc i {value} {
-    return "[expr {round($value * 200)}]i"
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [i $x1] [i $y1] [i $x2] [i $y2]
-    paint $layer
-}
-
-proc via {kind x y} {
-    set half [dict get {1 0.13 2 0.14 3 0.16} $kind]
-    box [i [expr {$x - $half}]] [i [expr {$y - $half}]] [i [expr {$x + $half}]] [i [expr {$y + $half}]]
-    sky130::via${kind}_draw
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box [i $x1] [i $y1] [i $x2] [i $y2]
-    label $name c $layer
-}
-
-# Moves the selection by whole internal units.
-proc shift {dx dy} {
-    if {$dx > 0} {move e ${dx}i} elseif {$dx < 0} {move w [expr {-$dx}]i}
-    if {$dy > 0} {move n ${dy}i} elseif {$dy < 0} {move s [expr {-$dy}]i}
-}
-
-# Places a generated device with its origin at (x, y).
-proc device {type name x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
-    select cell $name
-    set bbox [cellname list property [instance list celldef $name] FIXED_BBOX]
-    shift [expr {round($x * 200) + [lindex $bbox 0]}] [expr {round($y * 200) + [lindex $bbox 1]}]
-    select clear
-}
+# Helpers: layout/devices.tcl
+source [file join [file dirname [info script]] devices.tcl]
 
 # Turns a placed device by 90 degrees about its own centre.
 proc turn {name x y} {
