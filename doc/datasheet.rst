@@ -9,7 +9,7 @@ pseudo-resistor PR+ run from XP to VREF. OUT is single-ended about VREF and driv
 ADC's 2 pF sampling capacitor. A sequencer on the 32.768 kHz clock powers the channel up
 and raises READY 1.63 ms after EN.
 
-Figures come from these runs, all on 2026-12-25, and most from R3:
+Figures come from these runs, all on 2026-12-25, and most from R4:
 
 .. list-table::
    :header-rows: 1
@@ -39,11 +39,39 @@ Figures come from these runs, all on 2026-12-25, and most from R3:
    * - L1
      - ``signoff sim signoff/zapcap.toml`` of the ``flow`` and ``reset`` benches at
        tt_27C_1v80, commit 0567c87
+   * - S6
+     - ``signoff sim`` of the ``ac`` bench at ss_m20C_1v62 on a copy of commit c68c3d4 with the
+       thick-oxide pseudo-resistor, read for ngspice's transient fallback (Design failures)
+   * - S7
+     - ``signoff sim`` of the ``steady`` bench at tt_27C_1v80 with gmin from 1e-18 to 1e-22, on
+       the reworked channel before the op-amp's and array's pins moved (D8)
+   * - W1 to W3
+     - ``make drift`` at ff_85C_1v98 (outside CI): W1 with 5 mVpp and W2 with 2 mVpp at the
+       input on the reworked channel, W3 with 5 mVpp on the design of commit c68c3d4
+   * - X2
+     - ``signoff sim`` of the crossings configuration at ss_85C_1v62 and ff_85C_1v62 on the
+       reworked channel (Crossings)
+   * - M3
+     - ``make model-records`` at commit f294dec: the model bench at the three corners on the
+       drawn pseudo-resistors and switch block, the model's long records below
+   * - P2
+     - the ``make plots`` runs at commit 381b946 (the ``ac``, ``stability``, ``wake`` and
+       ``channel`` benches at tt) and the plot script at commit d4c0a1a, the figures below
+   * - Q1
+     - ``signoff sim`` of the ``model`` bench at tt_27C_1v80 on a copy of commit 7e3618d with
+       the planted bias fault applied
+   * - R4
+     - ``.ci/run`` from a clean clone with an empty HOME at commit 7e3618d: ``signoff run
+       signoff/zapcap.toml``, then ``signoff run`` of the four drawn blocks' configurations on
+       the same clone. Every row of the channel was met. The channel's verdict was SIGNOFF
+       FAIL for one item alone: its pending list still held ``steady_gmin_move``, which the
+       run met (1.70 mV against 2), so signoff asked for that row to be removed. It was
+       removed in the next commit. The four blocks read SIGNOFF PASS.
 
-Every channel bench simulates the op-amp and the array from their Magic extractions and the
-pseudo-resistors, switches, bias and switch drivers from their schematics with junction
-areas and estimated wire loads. signoff labels such a figure "on the schematic"; this sheet
-calls it "extracted core".
+Every channel bench simulates the op-amp, the array, the pseudo-resistors and the switch
+block from their Magic extractions, and the bias and the seven switch-driver inverters from
+their schematics with junction areas and estimated wire loads. Because of those two, signoff
+labels such a figure "on the schematic"; this sheet calls it "extracted core".
 
 Ports
 -----
@@ -59,7 +87,8 @@ Ports
      - analog blocks, 1.62 to 1.98 V
    * - VDDD
      - supply
-     - sequencer and switch drivers, same voltage
+     - sequencer, switch drivers and the switches' well drivers, same voltage; must be up
+       whenever VDDA is
    * - VSS
      - ground
      - one ground for both
@@ -122,8 +151,19 @@ synchronises it, turns the bias on for 4 cycles with PARK still on, then release
 op-amp is a unity-gain follower of XP = VREF for 24 + SETTLE_COUNT cycles while Cin+ and
 Cin- charge to the electrode offsets through the leads. S+ and S- are identical and open
 on the same edge, so their charge cancels at OUT to first order. After 8 more cycles READY
-rises. Enable to ready is 1.18 ms with SETTLE_COUNT at 0 and 1.63 ms at 15 (``wake`` bench,
-R3 and P1).
+rises. Enable to ready is 1.17 ms with SETTLE_COUNT at 0 and 1.63 ms at 15 (``wake`` bench,
+R4 and P2).
+
+S+ and S- each sit in an n-well of their own. While the switches are closed, a small nfet
+ties each well to its switch's low end (VREF for S+, OUT for S-), so the switches have no
+body effect and keep their on-resistance. One inverter after the switches' gate drive, a
+small pfet lifts both wells to VDDA. From then on the switches' p+ diffusions on XP and XN
+are reverse-biased whatever the common mode and the output swing, so they cannot rectify
+the 50 Hz common mode at 85 C. The wells step only once the gates have opened, so no
+junction is forward-biased at the release. With VDDD down every driver's output is at 0 V:
+the nfets are off and the pfets hold the wells on VDDA, so no path runs from VDDA through a
+well to VREF or OUT, but the channel's controls no longer follow the sequencer. VDDD must
+be up whenever VDDA is.
 
 .. list-table:: Sequence
    :header-rows: 1
@@ -169,8 +209,10 @@ The sequencer's outputs are low-active flops, all reset to zero by EN low, so OF
 state that every flop, and ngspice's Verilated model, starts in. State codes 5 to 7, and
 any count that its state never holds (BIAS above 3, SETTLE above 38, WAIT above 7, READY
 or OFF above 0), return to OFF on the next clock, and the sequence starts again from BIAS
-if EN is still high. An upset can therefore never stretch the wake-up past 2 ms. Kit inverters (sky130_fd_sc_hd__inv_1) turn each control into
-the levels the switches need, and one inverter drives both fast-settle gates.
+if EN is still high. An upset can therefore never stretch the wake-up past 2 ms. Kit
+inverters (sky130_fd_sc_hd__inv_1) turn each control into the levels the switches need: one
+inverter drives both fast-settle gates, and a seventh, after it, drives the switches' well
+drivers.
 
 Op-amp
 ------
@@ -178,7 +220,7 @@ Op-amp
 The op-amp is sized by the two-stage procedure of Allen and Holberg, CMOS Analog Circuit
 Design, section 6.3. Its hardest load is the fast-settle loop, where S- connects OUT to
 XN and the op-amp drives the 42 pF on XN through the switch. Each step below gives the
-hand figure and, beside it, what the benches measured in R3 (the ``opamp`` bench feeds each
+hand figure and, beside it, what the benches measured in R4 (the ``opamp`` bench feeds each
 op-amp copy from its own bias cell).
 
 1. Cc from phase margin. The planned Cc of 8 pF with Rz near 1/gm6 left the settle loop only
@@ -186,8 +228,8 @@ op-amp copy from its own bias cell).
    right at GBW. Rz was raised to 140 kohm (2 x W0.69/L150 of res_high_po, about 4.2/gm6),
    whose left-half-plane zero near 128 kHz cancels that pole, and Cc is 14 units of
    20 x 20 um (11.4 pF at tt, 11.9 pF as extracted, E1). Measured: 76.6, 80.1 and 72.6 deg
-   in the settle loop and 91.3, 91.3 and 91.2 deg in the amplifier loop at tt, ss and ff;
-   the op-amp alone at unity gain has 71.9, 79.3 and 68.9 deg.
+   in the settle loop and 91.2, 91.3 and 91.2 deg in the amplifier loop at tt, ss and ff;
+   the op-amp alone at unity gain has 71.8, 79.1 and 68.8 deg.
 2. Tail current from slew rate. M5 carries twice the 0.5 uA from the bias cell, 1 uA, which
    gives I5/Cc = 0.09 V/us, ample for charging Cin- by 300 mV during the 732 us of
    fast-settle. Measured: the bias gives 0.52, 0.40 and 0.71 uA, and a step in the settle
@@ -202,12 +244,13 @@ op-amp copy from its own bias cell).
    W2/L6, so (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5 = 8. Measured: systematic offset -0.024,
    -0.029 and -0.015 mV, and 5.4, 4.0 and 7.4 uA from VDDA for the op-amp with its bias.
 5. Fast-settle switch. Ron of S- must stay under 1/(2 pi 3 GBW C_XN), about 8 kohm, at
-   ss, -20 C and 1.62 V. W = 11 um, L = 0.35 um gives 7.28 kohm worst over VREF +/- 180 mV.
+   ss, -20 C and 1.62 V. W = 11 um, L = 0.35 um gives 7.34 kohm worst over VREF +/- 180 mV,
+   extracted, with the switch's well on its low end as it is while closed.
 6. Headroom. The pfet_01v8_lvt mirror keeps the pair's drains near 1 V, so with the
    inputs at VREF - 180 mV = 0.63 V at ss the tail still has 0.18 V, and the open-loop gain
    over VREF +/- 180 mV stays within 0.54 dB of mid-rail.
 
-Closed-loop phase margin (``stability`` bench, R3, extracted core):
+Closed-loop phase margin (``stability`` bench, R4, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +260,7 @@ Closed-loop phase margin (``stability`` bench, R3, extracted core):
      - ss
      - ff
    * - Amplifier (switches open)
-     - 91.3 deg
+     - 91.2 deg
      - 91.3 deg
      - 91.2 deg
    * - Fast-settle (S+ and S- closed)
@@ -229,13 +272,13 @@ Bias
 ----
 
 A beta multiplier sets I = n UT ln K / R with K = 8 (eight nfet_01v8 units of W4/L2 against
-one) and R = 8 x 17.1 kohm of res_high_po. At tt the ``bias`` bench reads 0.52 uA (R3), so
+one) and R = 8 x 17.1 kohm of res_high_po. At tt the ``bias`` bench reads 0.52 uA (R4), so
 I R = 71 mV and n = 1.33. The current is proportional to absolute temperature, so the pair's
-gm and the GBW hold over temperature. It is 0.40 uA at ss and 0.71 uA at ff (R3). Start-up is a ratioed detector (a 4x copy
-of the core NMOS against a 0.1 uA hold-up) that pulls the mirror gate while the core is off
-and EN is high. It draws nothing in power-down.
+gm and the GBW hold over temperature. It is 0.40 uA at ss and 0.71 uA at ff (R4). Start-up
+is a ratioed detector (a 4x copy of the core NMOS against a 0.1 uA hold-up) that pulls the
+mirror gate while the core is off and EN is high. It draws nothing in power-down.
 
-Bias start-up (``startup`` and ``bias`` benches, R3):
+Bias start-up (``startup`` and ``bias`` benches, R4):
 
 .. list-table::
    :header-rows: 1
@@ -256,17 +299,71 @@ Bias start-up (``startup`` and ``bias`` benches, R3):
 Pseudo-resistors, switches and array
 ------------------------------------
 
-Each pseudo-resistor is two back-to-back diode-connected pfet_01v8 (W0.84/L8, nf = 2) in
-one n-well tied to its low-impedance end. Every conductance on XP lands on VREF and every
-one on XN on OUT, so the DC gain from the op-amp's offset to OUT is 0.9996 to 1.0003 in all
-30 mismatch samples (R3). At ff and 85 C the XP-side junction to the well, not the channel,
-sets the resistance at 0.27 Tohm, below the 1 Tohm that the high-pass corner and noise
-budget assumed. The high-pass corner there is 1.001 Hz, and the junction noise estimate is
-2.52 uVrms (R3). The failure log has the details.
+Each pseudo-resistor is two back-to-back diode-connected pfet_g5v0d10v5 (thick oxide,
+W0.84/L8, nf = 2) in one n-well tied to its low-impedance end, VREF for PR+ and OUT for PR-.
+XP or XN touches only the middle diffusion of one device. The thick oxide's higher threshold
+keeps the channel's current down at 85 C, and its junctions leak less than the thin-oxide
+devices', so the pseudo-resistor stays above 1 Tohm at ff and 85 C: 4.76 Tohm at 0 V, and
+1.54 and 13.1 Tohm with 50 mV a device, XP side positive and negative (R4, extracted). The
+high-pass corner at ff is 0.216 Hz (R4). Every DC path on XP lands on VREF and every one on
+XN on OUT, so the DC gain from the op-amp's offset to OUT is 0.999 to 1.0014 in all 30
+mismatch samples (R4).
 
-S+ and S- are single pfet_01v8_lvt devices, W11/L0.35 with XP or XN on the middle diffusion,
-their n-wells on VREF and OUT. The park gate is a minimum lvt transmission gate from OUT to
-VREF.
+S+ and S- are pfet_01v8_lvt, W11/L0.35 with nf = 2, XP or XN on the middle diffusion, each
+in its own switched n-well (Operation). Their on-resistance over VREF +/- 180 mV is 1.77,
+7.34 and 1.10 kohm at tt, ss and ff (R4, extracted). The park gate is a minimum lvt
+transmission gate from OUT to VREF.
+
+Once the switches are open, their p+ diffusions on XP and XN are reverse-biased against the
+wells on VDDA and leak into XP and XN, about 40 fA a node at ff and 85 C. Only the
+pseudo-resistor returns that current, at the voltage where its exponential characteristic
+carries it, so XP rests above VREF and XN above OUT by the same amount: 76 to 82 mV at ff
+over the 30 mismatch samples, and 68 mV at tt (``steady`` bench, R4). Because the two lifts
+are alike, OUT stays at VREF, and the op-amp's inputs stay well inside their window:
+
+.. list-table:: Steady state with the switches open (``steady`` bench, R4)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - ``steady_offset``: OUT from VREF, tt, 30 samples
+     - -8 to 8 mV
+     - -4.90 to 4.87 mV
+   * - ``steady_window``: op-amp gain at the steady XP -/+ 100 mV against mid-rail, ff, 30
+       samples
+     - at least -6 dB
+     - -0.23 dB worst
+   * - ``steady_gmin_move``: largest move when gmin falls from 1e-19 to 1e-20, tt and ff
+     - at most 2 mV
+     - 1.70 mV at tt, 0.003 mV at ff
+   * - ``release_offset``: OUT from VREF 1 ms after READY (``wake`` bench), tt, 30 samples
+     - -8 to 8 mV
+     - -2.35 to 1.52 mV
+
+At tt the devices' currents on XP and XN are attoamps, and ngspice resolves that steady
+state only to a few millivolts. The nominal run moves 1.70 mV with gmin (row met), but the
+mismatch samples print moves of up to 5.2 mV, and over gmin from 1e-18 to 1e-22 OUT read
+-2.9, +2.6, +2.3, -1.0 and -0.6 mV with no trend (S7, before the pins moved). The
+``steady_offset`` figures at tt carry that resolution. The offset after a real release,
+which a transient reaches and gmin does not set, is the ``release_offset`` row. The model
+finds the same rest point from the block sweeps: 78.9 mV at ff and 65.4 mV at tt (M3).
+
+At tt and ss, gmin of 1e-15 puts 1.85 to 2.10 fA on XP and XN, more than the devices' own
+0.04 to 0.32 fA. The ``ac``, ``noise``, ``cmrr``, ``offset`` and ``stability`` benches
+therefore hold XP on VREF and XN on OUT there, the state that the circuit has at the
+release, and print that they did (``held_at_release``). At ff the devices set the point
+(40 fA on each node against 2 fA of gmin's), the hold lets go, and XP and XN sit 81 mV above
+VREF and OUT in the ``ac`` bench (R4). Each of these benches fails on a transient fallback
+of ngspice's operating point.
+
+With the switches' junctions reverse-biased, the 50 Hz common mode is no longer rectified at
+85 C: with the release at -90, -45 and 0 deg of the common mode the tone gain is 33.774 dB
+at worst (ff, -90 deg, 2.07 mV of 50 Hz at OUT) and at least 33.879 dB at tt and ss (R4),
+and 33.795 dB at the ff 85 C 1.62 V crossing (X2, Crossings). What remains open at 85 C is
+the shift of OUT's mean under a large signal, through the exponential pseudo-resistor on XN:
++137 mV after 2 s with 5 mVpp at the input and +20 mV with 2 mVpp (W1, W2). It is in the
+pending list as ``tone_offset_drift``.
 
 The array is a 14 x 20 grid of cap_mim_m3_1 units of 14 x 14 um: a ring of 64 dummies, a
 checkerboard of 100 Cin+ and 100 Cin- units, and the four Cf units cross-coupled at the
@@ -276,17 +373,16 @@ keep the extracted capacitances of XP and XN, with their wires to the op-amp, wi
 of each other: 100 fF of imbalance alone would bring CMRR down to about 52 dB while gain and
 noise hardly move. That is why the cmrr bench runs on the extracted array and op-amp.
 
-At 85 C the drains on XP and XN rectify the 50 Hz common mode once the switches open: with
-the release at a trough the tone gain falls to 32.5 dB at ff and 5.4 mV of 50 Hz reaches OUT
-(R3). This is open; the failure log and the three attempt records have the details.
-
 Layout
 ------
 
-The op-amp and the array are drawn by ``layout/zapcap_opamp.tcl`` and
-``layout/zapcap_capacitor_array.tcl``, which place the kit's own device generators in Magic
-and wire them. Both pass the kit's DRC in KLayout and Magic and match their schematics in
-LVS, and every channel bench simulates their Magic extractions.
+The op-amp, the array, the pseudo-resistor and the switch block are drawn by
+``layout/zapcap_opamp.tcl``, ``layout/zapcap_capacitor_array.tcl``,
+``layout/zapcap_pseudoresistor.tcl`` and ``layout/zapcap_switch.tcl``, which place the kit's
+own device generators in Magic and wire them, with the helpers of ``layout/devices.tcl``.
+All four pass the kit's DRC in KLayout and Magic and match their schematics in LVS, each in
+a configuration of its own that read SIGNOFF PASS in R4, and every channel bench simulates
+their Magic extractions.
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +390,7 @@ LVS, and every channel bench simulates their Magic extractions.
    * - Cell
      - Size (um)
      - Area (mm2)
-     - Own row (R3)
+     - Own row (R4)
    * - zapcap_opamp
      - 161.1 x 73.4
      - 0.0118
@@ -302,7 +398,15 @@ LVS, and every channel bench simulates their Magic extractions.
    * - zapcap_capacitor_array
      - 364.0 x 253.8
      - 0.0924
-     - XP/XN imbalance 0.18 fF (at most 20)
+     - XP/XN imbalance 0.17 fF (at most 20)
+   * - zapcap_pseudoresistor
+     - 36.8 x 3.5
+     - 0.00013
+     - 4.76 Tohm at 0 V at ff (at least 1)
+   * - zapcap_switch
+     - 16.6 x 8.6
+     - 0.00014
+     - on-resistance 7.34 kohm at ss (at most 8)
    * - zapcap_sequencer (OpenROAD flow)
      - 80 x 80 die
      - 0.0064
@@ -316,10 +420,29 @@ metal4 term on the Cc units (below), which silicon does not have. It makes the e
 4.5 % larger, and 20 log(11.90/11.37) = 0.40 dB accounts for the 0.4 dB by which the
 extracted op-amp's open-loop gain at 1 kHz reads below the schematic's (R2).
 
+INP and INN leave the op-amp on metal4 at its left edge, the edge that faces the array, 2 um
+either side of the input pair's axis. INN takes every gate's top contact and INP the bottom
+one, so the two gate nets are mirror images apart from their trunks, 1 um apart. With both
+inputs moving together, INN carries 0.19 fF more than INP (M3; 4.36 fF in M2, before the
+pins moved), and the channel's CMRR with no mismatch at tt rose from 73.2 to 78.9 dB (M2,
+M3).
+
 In the array XP and XN run on two metal5 tracks a row, down four metal4 spines beside the
-centre line, to two pins at the bottom edge that face the op-amp. The XN wiring is the XP
-wiring mirrored, so the extracted totals agree within 0.2 fF (R3). The tracks pass over the
-other net's top plates, which puts 0.84 pF between XP and XN, the same for both.
+centre line, and leave on metal4 drops 2 um either side of the centre line at the bottom
+edge, facing the op-amp's pins. The XN wiring is the XP wiring mirrored, so the extracted
+totals agree within 0.17 fF (R4). The tracks pass over the other net's top plates, which
+puts 0.84 pF between XP and XN, the same for both.
+
+The pseudo-resistor's two devices each have a guard ring, and the rings share their middle
+edge, so the pair sits in one n-well with one tap, on B. A and B take the middle diffusions.
+The switch block draws S+ and its well drivers as the mirror image of S- and its drivers
+about the cell's centre line, with the well drivers and the park gate in two rows between
+the switches and XP and XN on metal2 at the top corners. On XP and XN the extractions carry
+the same diffusion as the schematics: 0.1218 um2 and 1.42 um of the pseudo-resistor's
+middle diffusion, and 1.595 um2 and 11.58 um of the switch's (the two fingers' halves of
+0.7975 um2 and 5.79 um each), read from the extracted netlists of the R4 benches. The
+switch block's extracted wiring puts 1.32 fF from XP to VREF and from XN to OUT, and 0.17 fF
+from each to its own well, the same on both sides.
 
 Magic orders the MIM top plate above metal5, so extraction counts the metal4 over a unit's
 own top plate as coupling to its bottom plate, 18.8 fF on a 14 x 14 um unit. In silicon the
@@ -355,12 +478,16 @@ parasitic capacitor, equal their units alone to within 1 fF.
      - 0.533 pF, 38.0 fF a unit
      - 11.37 pF
 
-The term raises Cin and Cf alike by 4.7 %, so the ratio of 50.02 on the extracted array (R3)
+The term raises Cin and Cf alike by 4.7 %, so the ratio of 50.02 on the extracted array (R4)
 is 50.00 in silicon.
 
 .. image:: figures/layout_opamp.png
 
 .. image:: figures/layout_array.png
+
+.. image:: figures/layout_pseudoresistor.png
+
+.. image:: figures/layout_switch.png
 
 Sequencer
 ---------
@@ -371,7 +498,7 @@ and the 32.768 kHz clock. EN's release is bounded to one clock period and its re
 timed, since EN passes a two-flop synchroniser. Synthesis keeps the RTL's state codes, so the
 return of unused codes to OFF is in the gates.
 
-.. list-table:: Sequencer through the flow (R3)
+.. list-table:: Sequencer through the flow (R4)
    :header-rows: 1
 
    * - Figure
@@ -387,16 +514,16 @@ return of unused codes to OFF is in the gates.
    * - Die and core
      - 80 x 80 um, core 10 to 70 um
 
-With EN low the sequencer and the six switch-driver inverters of the analog top draw only
+With EN low the sequencer and the seven switch-driver inverters of the analog top draw only
 leakage from VDDD. The flow reads each library below in its own OpenROAD session and sets
 the powered-down state on the routed netlist: EN, CLK and SETTLE_COUNT low, and every flop
 at its reset value. The state must leave no pin undetermined and nothing switching, or the
 bench fails. OpenSTA's leakage of the sequencer in that state is added to the inverters'
 leakage from the same library's inv_1 table (PD_B, PARK_B and SETTLE_B are low, so the first
-inverter of each pair sees 0 and the second sees 1), and the sum is divided by the library's
-VPWR.
+inverter of each pair sees 0 and the second sees 1, and the well drivers' inverter after the
+second settle inverter sees 0), and the sum is divided by the library's VPWR.
 
-.. list-table:: Power-down leakage from VDDD (L1)
+.. list-table:: Power-down leakage from VDDD (R4; the sequencer alone from L1, with six drivers)
    :header-rows: 1
 
    * - Library
@@ -422,66 +549,79 @@ VPWR.
 
 The hd libraries leak about 300 times more at 100 C than at 25 C, so the hot libraries set
 the power-down current of the macro. For comparison, the analog power-down current from
-VDDA is 0.013 nA at tt and 2.5 nA at ff (R3).
+VDDA is 0.013 nA at tt and 2.5 nA at ff (R4).
 
 The sequencer's self-checking Verilator bench compares the RTL with its own model of the
 sequence from every state code, count, synchroniser value and SETTLE_COUNT, with EN dropped
-in every state. It read zero failures in R3.
+in every state. It read zero failures in R4.
 
 The Icarus reset test runs two copies of the sequencer whose flops start unknown. EN falls
 100 ns in, from high in one copy and from unknown in the other. The outputs are sampled 1 us
 later, before the first CLK edge, and then on every falling CLK edge through the whole
 wake-up, and every output bit that reads x or z at a sample counts. READY must rise in both
 copies. A flop that lost its asynchronous clear stays unknown until the first CLK edge, so
-the first sample catches it. The test read zero unknown outputs in L1.
+the first sample catches it. The test read zero unknown outputs in L1 and R4.
 
 Model
 -----
 
 ``model/channel.py`` is the channel's error and noise model. The ``model`` bench
-(``model/check.py``) builds it at each corner from block simulations of the extracted op-amp
-and array and of the pseudo-resistor and switch schematics, then simulates the extracted
-channel's gain at 100 Hz and compares. Its parts:
+(``model/check.py``) builds it at each corner from block simulations of the extracted
+op-amp, array, pseudo-resistor and switch block, then simulates the extracted channel's
+gain at 100 Hz and compares. Its parts:
 
 * The op-amp's open-loop gain A(f) and common-mode gain from AC runs with a DC servo, its
-  input capacitance with both inputs moving together (as they do in the loop), its
+  2 x 2 input admittance (each input's own capacitance and what couples to the other), its
   input-referred noise from .noise, and its static transfer about the operating point.
 * The array's 6 x 6 capacitance matrix between INP, INN, XP, XN, VREF and OUT, from one AC
-  run a terminal.
+  run a terminal. It carries the 0.84 pF between XP and XN.
 * The leaks from XP to VREF and from XN to OUT (pseudo-resistor plus open switch): current
-  against voltage over +/-0.6 V, and their small-signal conductance and capacitance.
+  against voltage over +/-0.6 V, their small-signal conductance and capacitance at 0 V, and
+  sweeps near 0 V with gmin at 1e-19 in 1 mV steps, from which the model solves where each
+  node rests once the switches open: the voltage at which the pseudo-resistor returns the
+  open switch's leakage (Pseudo-resistors, switches and array). Where that leakage lies
+  within ten times the sweeps' scatter, or ngspice fell back on a transient operating point,
+  the rest point is reported as not resolved and the leaks are taken at 0 V.
 
-The passband is the solution of the node equations of XP and XN with
-OUT = A (XP - XN) + Acm (XP + XN) / 2. With an ideal op-amp and no parasitics it is exactly
-Cin/Cf. The corners read:
+The passband is the solution of the node equations of XP, XN and OUT with
+OUT = A (XP - XN) + Acm (XP + XN) / 2 and the op-amp's input admittance on XP and XN. With an
+ideal op-amp and no parasitics it is exactly Cin/Cf. From the same equations:
 
-* high-pass: f_hp = G_XN / (2 pi Cf), where G_XN is the leak across Cf- (the XP side's lies
-  C_XP/Cf times lower);
-* upper: f_up = GBW Cf / (Cin + Cf + Cp), with GBW = |A(1 kHz)| x 1 kHz.
+* the high-pass corner is f_hp = G_XN / (2 pi Cf), where G_XN is the leak across Cf- at its
+  rest point (the XP side's corner lies C_XP/Cf times lower);
+* the upper corner is where the gain falls 3 dB below its value at 100 Hz, as the ac bench
+  reads it; by hand it is near GBW Cf / (Cin + Cf + Cp);
+* the noise factor is the op-amp's input noise at OUT over the channel's gain, with the
+  op-amp's noise as a source in the node equations.
 
-The input noise density is the op-amp's times the noise factor (Cin + Cf + Cp)/Cin, the 4kTG
-of both leaks referred to the input as sqrt(4kTG) / (2 pi f Cin), and both leads' 4kT Re(Z).
-Unlike .noise and the noise bench's junction estimate, this carries the whole conductance of
-the pseudo-resistors. The offset is the op-amp's, since every DC path on XN lands on OUT.
-CMRR comes from the same node equations with both inputs driven together. THD integrates the
-XP and XN charge balance in time, with the op-amp's static transfer and the leaks' measured
-current against voltage, and takes harmonics 2 to 10 of the last of 20 periods.
+The input noise density is the op-amp's times the noise factor, the noise of both leaks
+referred to the input as i / (2 pi f Cin), and both leads' 4kT Re(Z). A leak's current noise
+is 4kTG of its conductance at rest plus 4q|I| of the switch's leakage there (2qI from the
+switch and as much again from the pseudo-resistor that returns it). Unlike .noise and the
+noise bench's estimate, this carries the whole conductance of the pseudo-resistors. The
+offset is the op-amp's, since every DC path on XN lands on OUT. CMRR comes from the same
+node equations with both inputs driven together; neither it nor the bench's nominal figure
+beside it (``channel_cmrr_no_mismatch_db``) carries mismatch. THD integrates the XP and XN
+charge balance in time, with the op-amp's static transfer and the leaks' measured current
+against voltage, and takes harmonics 2 to 10 of the last of 20 periods.
 
-The model agrees with the extracted channel within 0.004 dB at every corner (row
-``model_agreement``, R3). The first version read 0.05 dB high because it left out the 3.7 fF
-of S-'s drain junction across Cf- (see the failure log).
+The model agrees with the extracted channel within 0.015 dB at every corner (row
+``model_agreement``, 0.0006, 0.014 and 0.010 dB at tt, ss and ff, R4). The first version read
+0.05 dB high because it left out the 3.7 fF of S-'s drain junction across Cf- (see the
+failure log). Its high-pass corner at ff, 0.206 Hz, is the ac bench's 0.216 Hz within 5 %
+(M3, R4); before the rest point it was taken at 0 V and read 1.01 Hz (M2).
 
 .. include:: model_records.rst
 
-The THD figure of 1.58 % at ff for 5 mVpp misses the 1 % stretch row. At 85 C the
-pseudo-resistor conducts 0.2 pA at -125 mV and 3.7 pA at +125 mV, and at 10 Hz its current
-is not small against Cf's, so the output is distorted. At 20 mVpp (0.5 V across each
-pseudo-resistor) it reaches 7 % even at tt.
+THD at 5 mVpp and 10 Hz is 0.31 % at ff, within the 1 % stretch row (M3, R4). The
+thick-oxide pseudo-resistor conducts far less at 85 C than the thin-oxide one did (1.58 % in
+M2). At 20 mVpp (0.5 V across each pseudo-resistor) the model gives 10.5 % at ff (M3).
 
 The planted bias fault (every bias resistor segment at L = 3.6 instead of 36 um) runs the
-analog blocks at 70.8 uA, which the ``active_current`` row catches. In the model at tt it
-moves the upper corner from 3.32 to 23.1 kHz, the input noise from 3.66 to 4.17 uVrms and
-CMRR from 79.3 to 65.9 dB.
+analog blocks at 70.8 uA, which the ``active_current`` row catches (R4). In the model at tt
+it moves the upper corner from 3.16 to 20.5 kHz, the input noise from 3.72 to 4.23 uVrms and
+CMRR from 78.8 to 64.0 dB (Q1 against M3). The extracted channel itself falls to 28.8 dB at
+100 Hz in the same run, so ``model_agreement`` would miss by 5.0 dB as well.
 
 .. image:: figures/model.png
 
@@ -490,75 +630,90 @@ CMRR from 79.3 to 65.9 dB.
 Noise
 -----
 
-ngspice's junctions are silent in .noise, so the noise bench prints the 4kTG noise of the
-junctions on XP and XN beside its .noise figure. It is negligible at tt and ss, and at ff it
-is 2.52 uVrms, which brings the channel from 4.00 to 4.73 uVrms against the 8 uVrms limit
-(R3). The estimate assumes each junction at zero bias with the conductance of the operating
-point. The model, which carries the whole leak conductance on XP and XN, gives 4.68 uVrms at
-ff (M1).
+ngspice's junctions are silent in .noise, so the noise bench prints an estimate of the
+junctions' noise on XP and XN beside its .noise figure: shot noise 4q|I| a node, from the
+devices' own current on that node at the operating point (2qI of the switch's leakage and as
+much again from the pseudo-resistor that returns it). It is 0.07 uVrms at tt and 0.08 at
+ss, where the devices' currents are below a femtoamp, and 1.37 uVrms at ff, which brings the
+channel from 4.01 to 4.24 uVrms against the 8 uVrms limit (R4). The model, which carries
+the leaks' 4kTG at their rest point and the same shot noise, gives 4.34 uVrms at ff (M3).
+The ``noise`` bench takes Cin+ for the input referral from XP's own source on its array
+copy, so that INP's other capacitance does not enter it.
 
 Rows
 ----
 
-Every row of the locked limits, in R3, with the source of its figure. "Extracted core" means
-the op-amp and the array from their Magic extractions with the other blocks as schematics.
-Mismatch rows are at tt over 30 samples, and rows judged at one corner show it alone.
+Every row, in R4, with the source of its figure. "Extracted core" means the op-amp, the
+array, the pseudo-resistors and the switch block from their Magic extractions, with the bias
+and the switch drivers as schematics. Mismatch rows are at tt over 30 samples, and rows
+judged at one corner show it alone. The vddd_powerdown rows are printed at the tt 25 C, tt
+100 C, ss 100 C and ff 100 C Liberty, in that order (Sequencer).
 
 .. csv-table::
    :header: "Row", "Limit", "tt", "ss", "ff", "Source", "Status"
    :widths: 22, 10, 9, 9, 9, 14, 12
 
-   "gain (dB)", "33.5 to 34.5", "33.861", "33.859", "33.859", "extracted core", "met"
-   "noise, .noise (uVrms)", "at most 8", "3.78", "3.66", "4.00", "extracted core", "met"
-   "cmrr, worst of 30 (dB)", "at least 60", "69.8", "", "", "extracted core", "met"
-   "offset, worst of 30 (mV)", "-8 to 8", "-2.07", "", "", "extracted core", "met"
+   "gain (dB)", "33.5 to 34.5", "33.884", "33.881", "33.874", "extracted core", "met"
+   "noise, .noise (uVrms)", "at most 8", "3.78", "3.66", "4.01", "extracted core", "met"
+   "cmrr, worst of 30 (dB)", "at least 60", "73.2", "", "", "extracted core", "met"
+   "offset, worst of 30 (mV)", "-8 to 8", "-2.04", "", "", "extracted core", "met"
    "active_current (uA)", "at most 24", "7.09", "", "", "extracted core", "met"
    "powerdown_current (nA)", "at most 100", "0.013", "0.0001", "2.51", "extracted core", "met"
    "ready_time (ms)", "at most 2", "1.630", "1.630", "1.630", "extracted core, RTL", "met"
-   "ready_settled (mV)", "at most 5", "0.083", "0.025", "0.213", "extracted core, RTL", "met"
-   "disabled_output (mV)", "at most 5", "0.00005", "0.000001", "0.0099", "extracted core, RTL", "met"
-   "upper_corner (Hz)", "at least 500", "3146", "2341", "4216", "extracted core", "met"
-   "function_typical (dB)", "33.5 to 34.5", "33.864", "", "", "extracted core, RTL", "met"
-   "function (dB)", "33.5 to 34.5", "33.864", "33.865", "33.807", "extracted core, RTL", "met"
-   "amplifier_phase_margin (deg)", "at least 45", "91.3", "91.3", "91.2", "extracted core", "met"
+   "ready_settled (mV)", "at most 5", "0.083", "0.027", "0.214", "extracted core, RTL", "met"
+   "disabled_output (mV)", "at most 5", "0.00005", "0.000001", "0.0092", "extracted core, RTL", "met"
+   "upper_corner (Hz)", "at least 500", "3138", "2334", "4246", "extracted core", "met"
+   "function_typical (dB)", "33.5 to 34.5", "33.886", "", "", "extracted core, RTL", "met"
+   "function (dB)", "33.5 to 34.5", "33.886", "33.886", "33.876", "extracted core, RTL", "met"
+   "amplifier_phase_margin (deg)", "at least 45", "91.2", "91.3", "91.2", "extracted core", "met"
    "settle_phase_margin (deg)", "at least 45", "76.6", "80.1", "72.6", "extracted core", "met"
    "bias_startup (us)", "at most 100", "0.23", "0.28", "0.20", "schematic", "met"
-   "model_agreement (dB)", "at most 0.3", "0.003", "0.002", "0.004", "model, extracted core", "met"
+   "model_agreement (dB)", "at most 0.3", "0.0006", "0.014", "0.010", "model, extracted core", "met"
    "sequencer_bench (failures)", "0", "0", "", "", "RTL, Verilator", "met"
    "sequencer_reset (unknown outputs)", "0", "0", "", "", "RTL, Icarus", "met"
    "flow_setup_slack (ns)", "at least 0", "24410", "", "", "routed sequencer, slow", "met"
    "flow_hold_slack (ns)", "at least 0", "0.10", "", "", "routed sequencer, fast", "met"
    "flow_violations", "0", "0", "", "", "routed sequencer", "met"
-   "highpass_corner (Hz, stretch)", "at most 1", "0.0026", "0.00034", "1.001", "extracted core", "missed at ff"
-   "model_thd (%, stretch)", "at most 1", "0.063", "0.0017", "1.58", "model", "missed at ff"
-   "offset_dc_gain, every sample", "0.95 to 1.05", "0.9996 to 1.0003", "", "", "extracted core", "met"
-   "gmin_shift (%)", "at most 5", "", "", "0.054", "extracted core", "met"
-   "function_trough (dB)", "33.5 to 34.5", "", "33.857", "", "extracted core, RTL", "met"
-   "function_release (dB)", "33.5 to 34.5", "33.835", "33.857", "32.489", "extracted core, RTL", "missed at ff, open"
-   "pseudoresistor_zero_bias (Tohm)", "at least 1", "97.8", "989", "0.266", "schematic", "missed at ff, open"
-   "pseudoresistor_forward (Tohm)", "at least 1", "18.6", "915", "0.064", "schematic", "missed at ff, open"
-   "pseudoresistor_reverse (Tohm)", "at least 1", "247", "996", "0.698", "schematic", "missed at ff, open"
-   "settle_switch (kohm)", "at most 8", "1.81", "7.28", "1.15", "schematic", "met"
+   "highpass_corner (Hz, stretch)", "at most 1", "0.00055", "0.00034", "0.216", "extracted core", "met; tt and ss are gmin's"
+   "model_thd (%, stretch)", "at most 1", "0.0033", "0.0017", "0.31", "model", "met"
+   "vddd_powerdown_* (nA, stretch)", "none", "0.29, 83.8, 412, 647", "", "", "routed sequencer, Liberty", "printed"
+   "offset_dc_gain, every sample", "0.95 to 1.05", "0.999 to 1.0014", "", "", "extracted core", "met"
+   "steady_offset, every sample (mV)", "-8 to 8", "-4.90 to 4.87", "", "", "extracted core", "met"
+   "steady_window, every sample (dB)", "at least -6", "", "", "-0.23", "extracted core", "met"
+   "steady_gmin_move (mV)", "at most 2", "1.70", "", "0.003", "extracted core", "met"
+   "release_offset, every sample (mV)", "-8 to 8", "-2.35 to 1.52", "", "", "extracted core, RTL", "met"
+   "gmin_shift (%)", "at most 5", "", "", "3.94", "extracted core", "met"
+   "function_trough (dB)", "33.5 to 34.5", "", "33.882", "", "extracted core, RTL", "met"
+   "function_release (dB)", "33.5 to 34.5", "33.879", "33.882", "33.774", "extracted core, RTL", "met"
+   "pseudoresistor_zero_bias (Tohm)", "at least 1", "348", "499", "4.76", "extracted pseudo-resistor", "met"
+   "pseudoresistor_forward (Tohm)", "at least 1", "199", "493", "1.54", "extracted pseudo-resistor", "met"
+   "pseudoresistor_reverse (Tohm)", "at least 1", "444", "500", "13.1", "extracted pseudo-resistor", "met"
+   "settle_switch (kohm)", "at most 8", "1.77", "7.34", "1.10", "extracted switch block", "met"
    "bias_ramp_start (uA)", "at least 0.25", "0.522", "0.396", "0.707", "schematic", "met"
    "capacitor_ratio_plus", "49.9 to 50.1", "50.020", "50.018", "50.023", "extracted array", "met"
-   "capacitor_ratio_minus", "49.9 to 50.1", "50.016", "50.014", "50.018", "extracted array", "met"
+   "capacitor_ratio_minus", "49.9 to 50.1", "50.016", "50.014", "50.017", "extracted array", "met"
    "opamp_window_low (dB)", "at least -6", "0.18", "0.28", "0.13", "extracted op-amp", "met"
    "opamp_window_high (dB)", "at least -6", "-0.26", "-0.54", "-0.16", "extracted op-amp", "met"
    "opamp_noise_budget (uVrms)", "at most 5.2", "3.45", "3.37", "3.64", "extracted op-amp", "met"
    "opamp_gain_1khz (dB), drawn op-amp alone", "42 to 48", "44.46", "44.00", "44.67", "extracted op-amp", "met, SIGNOFF PASS"
-   "xp_xn_imbalance (fF), drawn array alone", "at most 20", "0.18", "0.18", "0.18", "extracted array", "met, SIGNOFF PASS"
+   "xp_xn_imbalance (fF), drawn array alone", "at most 20", "0.17", "0.17", "0.17", "extracted array", "met, SIGNOFF PASS"
+   "pseudoresistor_zero_bias (Tohm), drawn pseudo-resistor alone", "at least 1", "348", "499", "4.76", "extracted pseudo-resistor", "met, SIGNOFF PASS"
+   "settle_switch (kohm), drawn switch block alone", "at most 8", "1.77", "7.34", "1.10", "extracted switch block", "met, SIGNOFF PASS"
 
-The four rows still open are out of reach of the present pseudo-resistor and switch
-junctions at 85 C. Each has three recorded attempts (Pseudo-resistor, attempts 1 to 3, and
-Function at every release phase, attempts 1 to 3), and each stays in the pending list with
-its best figure.
+Every row is met in R4. The steady_gmin_move row at tt is met with little margin at the
+resolution that ngspice gives there (Pseudo-resistors, switches and array). What stays open
+is in the pending list: the shift of OUT's mean under a large signal at 85 C
+(``tone_offset_drift``), a restore after an electrode-motion step (``restore``), a supply
+rejection bench (``supply_rejection``), the channel's top cell with the wires of XP and XN
+(``channel_top_cell``), and the later work of the specification, a second channel and a
+lead-off detector.
 
 Figures
 -------
 
-The figures are drawn by ``scripts/plot_datasheet.py`` from fresh runs (P1): the ``ac``,
+The figures are drawn by ``scripts/plot_datasheet.py`` from fresh runs (P2): the ``ac``,
 ``stability``, ``wake`` and ``channel`` benches at tt, and the model bench at every corner
-(M1).
+(M3).
 
 .. image:: figures/passband.png
 

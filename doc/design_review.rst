@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit work by reviewers who had only the requirements
 and the plan. Each finding below was worked out by hand from the kit's models and fixed in
 the plan before design started. A second reading of the plan later added the last row.
-The status column says what the named run shows today.
+The status column says what the named run shows today. Runs (R1 to R4, M1 to M3 and the
+others) are those listed in the datasheet; the findings R1 to R8 of the first table are
+this review's own and share only their names with runs R1 to R4.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +24,8 @@ The status column says what the named run shows today.
      - blocks gain, noise, function
      - Sized at ff_85C_1v98 for at least 1 Tohm at 0 V and with 50 mV per device.
      - ``pseudoresistor`` bench at every corner (rows ``pseudoresistor_*``); ``ac`` and ``noise`` at ff_85C_1v98
-     - Open. The pseudo-resistor is 0.27 Tohm at 0 V at ff (rows missed, listed). Gain and noise at ff still hold in R1.
+     - Met in R4 with the thick-oxide pseudo-resistor (D2): 4.76 Tohm at 0 V and 1.54 and 13.1 Tohm with
+       50 mV a device at ff, extracted. Before it, 0.27 Tohm at ff (R1 to R3).
    * - R2
      - Junctions and ngspice's gmin from XN to a rail beat the pseudo-resistor, so the op-amp offset
        reaches OUT five to nine times larger.
@@ -32,6 +35,8 @@ The status column says what the named run shows today.
      - ``offset`` prints the DC gain (OUT - VREF)/(XN - XP) in every sample (row ``offset_dc_gain``);
        ``ac`` reruns with gmin ten times lower (row ``gmin_shift``)
      - Met in R1: DC gain 0.9996 to 1.0004 over 30 samples; the corner moves 0.05 % at ff. At tt and ss the corner follows gmin (row held at ff only).
+       Since the rework (D2) the switch wells go to VDDA once open, and their leakage lifts XP
+       and XN alike (D3); in R4 the DC gain is 0.999 to 1.0014 and the corner moves 3.94 % at ff.
    * - R3
      - Junction conductance on XP and XN is noisy in silicon but silent in ngspice's .noise.
      - hidden miss of noise
@@ -39,6 +44,8 @@ The status column says what the named run shows today.
      - ``noise`` bench at every corner with ``junction_estimate_uvrms``; pytest of the estimate with
        1 pA and 2 pA junctions
      - Run in R1: estimate 0.12, 0.04 and 2.75 uVrms at tt, ss and ff; 4.69 uVrms with .noise at ff. Pytest passes.
+       The estimate is now shot noise of the devices' own current (F4): 0.07, 0.08 and 1.37 uVrms,
+       4.24 uVrms with .noise at ff (R4).
    * - R4
      - Fast-settle release at a common-mode trough leaves the inputs 180 mV off VREF, and a standard-threshold
        mirror pushes the pair into triode at ss, -20 C and 1.62 V.
@@ -82,7 +89,9 @@ The status column says what the named run shows today.
      - The cmrr bench moves to the extracted op-amp and array with the XP and XN wires, and the
        array gets its own row on the extracted XP/XN imbalance (20 fF at most).
      - extracted ``cmrr`` and the array's imbalance row, with the layout
-     - Not built yet: no layout exists. Listed as array-imbalance and cmrr-extracted.
+     - Built. The drawn array's own row reads 0.17 fF (R4), and the planted XN detour, 66 fF, is
+       caught (R4). The cmrr bench runs on the extracted core: 73.2 dB worst of 30, 63.3 to
+       65.4 dB with 20 fF more on XN (R4).
 
 Review of the first circuit
 ---------------------------
@@ -111,14 +120,17 @@ named runs show now:
        changed plan (V1 to V5) and not kept, because it loses the DC point of XP at -20 C and,
        by V1, the output offset.
      - ``function_release``: channel at every corner with the release at -90, -45 and 0 deg
-     - Open. 32.49 dB at ff_85C_1v98, -90 deg in R2; 33.86 dB or more at tt and ss. Listed.
+     - Met in R4 with the reworked DC path (D2): 33.774 dB at worst (ff, -90 deg), 33.879 dB or
+       more at tt and ss, 33.795 dB at the ff 85 C 1.62 V crossing (X2). Before it, 32.49 dB at
+       ff, -90 deg (R2).
    * - C2
      - The pseudo-resistor rows fail at every 85 C crossing, ss at 1.62 V included, and the
        pending list named ff alone.
      - record
      - Pending list corrected; attempts 2 and 3 recorded (Pseudo-resistor, attempts 2 and 3).
      - ``pseudoresistor`` at the crossings (Crossings)
-     - Open. 0.27 Tohm at every 85 C corner and crossing in R2 and X1. Listed.
+     - Met in R4 at ff (4.76 Tohm at 0 V, extracted) and at both 85 C crossings in X2 (6.67 and
+       4.76 Tohm, schematic). Before the rework 0.27 Tohm (R2, X1).
    * - C3
      - The pseudo-resistor bench divided by a current difference of exactly zero at ff, -20 C,
        1.98 V, which voided the run.
@@ -132,7 +144,7 @@ named runs show now:
      - record
      - The README's table says so beside them.
      - ``ac`` with gmin ten times lower (``gmin_shift_pct``)
-     - Fixed in the README. The corner moves 52 to 90 % with gmin at tt and ss.
+     - Fixed in the README. The corner moves 52 to 90 % with gmin at tt and ss; 68.6 and 89.9 % in R4.
    * - C5
      - The 100 Hz tone is the second harmonic of the mains, so rectified common mode read as gain.
      - measurement
@@ -140,6 +152,7 @@ named runs show now:
        OUT printed beside the gain (``mains_out_mv``, ``mains_second_out_mv``).
      - ``channel``
      - Fixed. 0.55 mV at 50 Hz on OUT at tt, 5 to 6 mV at ff with the release at a trough.
+       Since the rework 0.57 mV at tt and 2.07 mV at ff with the release at a trough (R4).
    * - C6
      - The sequencer's 6-bit count is never range-checked. From BIAS with a count of 63 (an upset,
        or EN high while VDDD rises) READY comes 2.81 ms after the supply.
@@ -195,8 +208,9 @@ small decks of its own. Its findings:
      - Carry the whole small-signal conductance of each pseudo-resistor in the labelled estimate
        and in the model.
      - ``noise`` bench estimate; the model's noise term
-     - The model carries 4kTG of the whole leak on XP and XN (pseudo-resistor and open switch):
-       4.68 uVrms at ff in R3. The ``noise`` bench estimate still covers the junctions only.
+     - The model carries 4kTG of the whole leak on XP and XN (pseudo-resistor and open switch)
+       at its rest point, and the shot noise of the switch's leakage: 4.34 uVrms at ff (M3). The
+       ``noise`` bench estimate covers the devices' shot noise only (F4).
    * - V4
      - The pseudo-resistor's own XP and XN junctions stay on VREF and OUT and still rectify, so the
        change leaves 0.15 dB of loss against a 0.1 dB budget.
@@ -298,8 +312,12 @@ and what the named runs show now:
      - removes margin
      - Pins on the edge that faces the array, one layer, mirror positions, gate nets drawn alike;
        the array's pins moved to match.
-     - extracted op-amp netlist; ``cmrr``
-     - See the Layout section of the datasheet (R4).
+     - extracted op-amp netlist; ``cmrr``; ``model`` bench figure ``opamp_inn_less_inp_ff``
+     - Fixed. INN carries 0.19 fF more than INP with both inputs moving together (M3; 4.36 fF
+       in M2). The nominal CMRR at tt rose from 73.2 to 78.9 dB (M2, M3), the worst of 30 is
+       73.2 dB (R4), and the array's imbalance is 0.17 fF (R4). The channel's top cell, and so
+       the wires of XP and XN between the array and the op-amp, is not drawn yet: the channel
+       netlist carries an estimated 3 fF on each. Listed as ``channel_top_cell``.
    * - D9
      - With ideal, balanced leads 2.1 to 2.3 mVpp of 50 Hz reaches OUT (nominal CMRR 73.7 dB);
        the model read 79.3 dB.
@@ -309,7 +327,7 @@ and what the named runs show now:
        and XN and the op-amp's 2 x 2 input admittance.
      - ``model`` bench figures ``cmrr_no_mismatch_db`` beside ``channel_cmrr_no_mismatch_db``
      - Fixed. 73.5, 73.7 and 72.7 dB in the model against 73.75, 73.70 and 72.70 dB on the
-       channel (M2).
+       channel (M2); after D8 78.8, 78.4 and 78.3 dB against 78.9, 76.6 and 78.4 dB (M3).
 
 Review of the reworked DC path
 ------------------------------
@@ -353,8 +371,9 @@ The reviewer's F5 and F6 concern the first cut. Its findings:
      - Correct the figures; report the device-only lift beside the rows read at the release
        state.
      - ``steady`` (tt and ff), ``ac`` and ``noise`` print the node currents
-     - Taken. The steady bench reads 59 mV at tt and 71 mV at ff with gmin at 1e-19 (R4); the
-       op-amp's gain at the steady XP + 100 mV stays within 0.24 dB of mid-rail at ff.
+     - Taken. The steady bench reads 68 mV at tt and 79 mV at ff (76 to 82 mV over 30 samples)
+       with gmin at 1e-19 (R4); the op-amp's gain at the steady XP + 100 mV stays within
+       0.24 dB of mid-rail at ff. The model's rest point is 65.4 mV at tt and 78.9 mV at ff (M3).
    * - F3
      - The gmin rule fails at tt: the high-pass corner moves 77 % when gmin falls tenfold.
      - minor

@@ -3,15 +3,16 @@ Design failures
 
 Each entry is a failure met while building the channel, with its cause and the fix taken.
 Entries that are still open say so. Figures come from the bench runs that found each
-failure, and a named run (R1, R2, R3, M1) is one of the datasheet's table of runs.
+failure, and a named run (R1 to R4, M1 to M3, S6, S7 and the others) is one of the
+datasheet's table of runs.
 
 Pseudo-resistor below 1 Tohm at ff and 85 C
 --------------------------------------------
 The two-device pfet_01v8 stack measured 0.27 Tohm at 0 V and 0.064 Tohm with 100 mV
 forward across it at ff_85C_1v98. The channel at VGS = 0 is about 30 Tohm there, so the
 resistor was really the junction of the XP-side diffusion to its own n-well. The stack is
-pfet_g5v0d10v5 now, whose junction leaks about 17 times less: 4.05, 1.26 and 11.4 Tohm at
-ff (R4). A first try at that stack was retired for a DC point that was ngspice's, not the
+pfet_g5v0d10v5 now, whose junction leaks about 17 times less: 4.76, 1.54 and 13.1 Tohm at
+ff, extracted (R4). A first try at that stack was retired for a DC point that was ngspice's, not the
 circuit's (next entry but one).
 
 Common mode rectified on XP and XN at 85 C
@@ -22,7 +23,7 @@ XP walked, 5.4 mV of 50 Hz and 4.4 mV of 100 Hz reached OUT, and the tone gain r
 ff_85C_1v98 with the release at a trough (run R2). The thick-oxide pseudo-resistor removed the
 larger term. The switches' drains now sit in wells of their own, tied to VREF or OUT while the
 switches are closed and to VDDA once they open, so they are reverse-biased by at least 0.5 V
-whatever the common mode does: 33.79 dB at ff with the release at a trough (R4).
+whatever the common mode does: 33.77 dB at ff with the release at a trough (R4).
 
 Transient fallback read as a lost DC point
 ------------------------------------------
@@ -166,15 +167,16 @@ only, so the return of codes 5 to 7 to OFF was gone from the gates, while every 
 simulation still showed it. The flow synthesises with -nofsm, and the state register
 carries fsm_encoding = "none" for any other Yosys script.
 
-Distortion at ff and 85 C (stretch, open)
------------------------------------------
+Distortion at ff and 85 C (stretch, met since the rework)
+---------------------------------------------------------
 On the model a 5 mVpp, 10 Hz input gives 1.58 % THD at ff_85C_1v98, against 0.06 % at tt
 (R3 and M1).
 OUT swings 125 mV about VREF, which puts about 60 mV on each pseudo-resistor device. At
 85 C the stack conducts 0.2 pA at -125 mV and 3.7 pA at +125 mV, so the current through it
 is far from linear, and at 10 Hz its impedance is not small against Cf's. A pseudo-resistor
 that is linear over 125 mV at 85 C is the same problem as the open C1 and pseudo-resistor
-rows. The row is a stretch row and gates nothing.
+rows. The row is a stretch row and gates nothing. With the thick-oxide pseudo-resistor
+the same input gives 0.31 % at ff (M3, R4).
 
 Switch bench divided by zero with the well on VDDA
 --------------------------------------------------
@@ -188,3 +190,18 @@ Noise bench's Cin was all of INP's capacitance
 The array copy that gives Cin to the junction estimate drove INP with every other port on one
 source, so it read all of INP's capacitance, 43.25 pF at tt against 41.93 pF between INP and
 XP. XP of the copy has its own source now, and Cin is read there.
+
+Steady state at tt below ngspice's resolution
+---------------------------------------------
+The ``steady_gmin_move`` row asks that OUT, XP and XN move at most 2 mV when gmin falls from
+1e-19 to 1e-20 with the switches open. At tt the devices' currents on XP and XN are
+attoamps, and the sign-off run of the channel on the extracted pseudo-resistor and switch
+block at commit c3491da, before the pins moved, read 4.74 mV.
+Over gmin from 1e-18 to 1e-22 OUT - VREF read -2.9, +2.6, +2.3, -1.0 and -0.6 mV with no
+trend (S7), and tighter abstol or reltol lost the operating point to the transient
+fallback, so the move is ngspice's resolution, not a drift of the circuit. No fix was
+taken in the circuit. After the op-amp's and array's pins moved (D8) the nominal run reads
+1.70 mV and meets the row (R4), but the mismatch samples print moves of up to 5.2 mV in the
+same run, so the tt steady-state figures carry a few millivolts of the simulator's
+resolution. The ``release_offset`` row reads the offset after a real release in a
+transient, where gmin does not set it.
