@@ -9,6 +9,26 @@ from model.blocks import SimulationError, build_channel, prepare, simulate_chann
 from model.channel import MIDBAND_HZ
 
 
+def midband_figures(channel, run):
+    """The figures that the model bench and the long records both give: the model's midband
+    gain against the channel run's (model less channel), and what sets the passband."""
+    model_gain_db = float(channel.gain_db(MIDBAND_HZ)[0])
+    return {
+        "model_gain_db": model_gain_db,
+        "channel_gain_db": run.gain_db,
+        "gain_error_db": model_gain_db - run.gain_db,
+        "capacitor_ratio": channel.array.input_minus / channel.array.feedback_minus,
+        "feedback_pf": channel.feedback_capacitance * 1e12,
+        "parasitic_pf": channel.parasitic_capacitance * 1e12,
+        "opamp_inn_less_inp_ff": float(np.diff(channel.opamp.pin_capacitance())[0]) * 1e15,
+        "noise_factor": channel.noise_factor,
+        "highpass_hz": channel.highpass_hz(),
+        "lowpass_hz": channel.lowpass_hz(),
+        "input_uvrms": channel.input_noise() * 1e6,
+        "output_offset_mv": channel.output_offset() * 1e3,
+    }
+
+
 def main():
     try:
         folder = prepare(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
@@ -16,24 +36,11 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"])
         channel = build_channel(folder, temperature)
         run = simulate_channel(folder)
-        model_gain_db = float(channel.gain_db(MIDBAND_HZ)[0])
-        figures = {
-            "model_gain_db": model_gain_db,
-            "channel_gain_db": run.gain_db,
-            "gain_error_db": abs(model_gain_db - run.gain_db),
-            "capacitor_ratio": channel.array.input_minus / channel.array.feedback_minus,
-            "feedback_pf": channel.feedback_capacitance * 1e12,
-            "parasitic_pf": channel.parasitic_capacitance * 1e12,
-            "opamp_inn_less_inp_ff": float(np.diff(channel.opamp.pin_capacitance())[0]) * 1e15,
-            "noise_factor": channel.noise_factor,
-            "highpass_hz": channel.highpass_hz(),
-            "lowpass_hz": channel.lowpass_hz(),
-            "input_uvrms": channel.input_noise() * 1e6,
-            "output_offset_mv": channel.output_offset() * 1e3,
-            "cmrr_no_mismatch_db": channel.cmrr_db(50.0),
-            "channel_cmrr_no_mismatch_db": run.cmrr_db,
-            "thd_pct": channel.thd_pct(5e-3, 10.0),
-        }
+        figures = midband_figures(channel, run)
+        figures["gain_error_db"] = abs(figures["gain_error_db"])
+        figures["cmrr_no_mismatch_db"] = channel.cmrr_db(50.0)
+        figures["channel_cmrr_no_mismatch_db"] = run.cmrr_db
+        figures["thd_pct"] = channel.thd_pct(5e-3, 10.0)
 
         # Rest point, where the sweeps resolve it
         # S+ and S- are alike, so the leakage into XP stands for both.

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model.blocks import SimulationError, build_channel, simulate_channel
-from model.channel import MIDBAND_HZ
+from model.check import midband_figures
 
 CORNERS = {"tt_27C_1v80": 27.0, "ss_m20C_1v62": -20.0, "ff_85C_1v98": 85.0}
 AMPLITUDES_PP = (1e-3, 2e-3, 5e-3, 10e-3, 20e-3)
@@ -23,18 +23,10 @@ def corner_record(folder, temperature):
     noise_frequency = np.geomspace(0.1, 1e4, 121)
     density = channel.noise_density(noise_frequency)
     opamp_part = channel.opamp.input_noise(noise_frequency) * channel.noise_gain(noise_frequency)
-    model_gain_db = float(channel.gain_db(MIDBAND_HZ)[0])
     return {
-        "model_gain_db": model_gain_db,
-        "channel_gain_db": run.gain_db,
-        "gain_error_db": model_gain_db - run.gain_db,
-        "capacitor_ratio": channel.array.input_minus / channel.array.feedback_minus,
+        **midband_figures(channel, run),
         "input_pf": channel.input_capacitance * 1e12,
         "array_feedback_pf": channel.array.feedback_minus * 1e12,
-        "feedback_pf": channel.feedback_capacitance * 1e12,
-        "parasitic_pf": channel.parasitic_capacitance * 1e12,
-        "opamp_inn_less_inp_ff": float(np.diff(channel.opamp.pin_capacitance())[0]) * 1e15,
-        "noise_factor": channel.noise_factor,
         "leak_plus_tohm": 1e-12 / channel.leak_plus.zero_bias,
         "leak_minus_tohm": 1e-12 / channel.leak_minus.zero_bias,
         "xp_lift_mv": plus.voltage * 1e3 if plus.resolved else None,
@@ -43,10 +35,6 @@ def corner_record(folder, temperature):
         "xn_leak_fa": minus.leakage * 1e15 if minus.resolved else None,
         "rest_minus_tohm": 1e-12 / minus.conductance if minus.resolved else None,
         "gain_bandwidth_khz": channel.opamp.gain_bandwidth() / 1e3,
-        "highpass_hz": channel.highpass_hz(),
-        "lowpass_hz": channel.lowpass_hz(),
-        "input_uvrms": channel.input_noise() * 1e6,
-        "output_offset_mv": channel.output_offset() * 1e3,
         "cmrr_db": channel.cmrr_db(50.0),
         "channel_cmrr_db": run.cmrr_db,
         "thd_pct": {f"{1e3 * amplitude:g}": channel.thd_pct(amplitude, 10.0)
