@@ -109,7 +109,7 @@ channel: all
 # Each block's shortest bench once at every crossing outside the three corners (outside CI)
 CROSSINGS := ss_85C_1v62 ff_m20C_1v98 ff_85C_1v62 sf_27C_1v80 fs_27C_1v80 tt_27C_1v80_rchigh \
 	tt_27C_1v80_rclow ss_m20C_1v62_rclow ff_85C_1v98_rchigh
-CROSSING_BENCHES := pseudoresistor switch array bias startup opamp ac noise stability supply wake channel
+CROSSING_BENCHES := pseudoresistor switch array bias startup opamp window ac noise stability supply steady wake channel
 
 .PHONY: crossings
 crossings: all $(CROSSINGS:%=build/crossings/%.txt)
@@ -123,12 +123,12 @@ build/crossings/%.txt:
 		grep -h "^row\|^$$bench " build/crossings/$*.$$bench.log; done > $@.part
 	@mv $@.part $@
 
-# Mean of OUT under a 5 and a 2 mVpp tone at ff and 85 C, over 2 s (outside CI)
+# Mean of OUT under a 5 and a 2 mVpp tone at ff and 85 C, over 2 s (CI runs the same bench)
 .PHONY: drift
 drift: all
 	@mkdir -p build/drift
 	@for tone in 0.005 0.002; do \
-		$(call bench_run,signoff/crossings/zapcap_crossings.toml,drift,ff_85C_1v98,build/drift/tone$$tone,--at tone=$$tone); \
+		$(call bench_run,signoff/zapcap.toml,drift,ff_85C_1v98,build/drift/tone$$tone,--at tone=$$tone); \
 		grep -h "^drift " build/drift/tone$$tone.drift.log; done
 
 plots: all model-records

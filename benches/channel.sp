@@ -10,8 +10,8 @@
 .param release_phase = 90
 .param cm_phase = {release_phase - 18.8}
 
-xanalog VDDA VDDD VSS VREF INP INN OUT PD_B PARK_B SETTLE_B zapcap_analog
-xsequencer CLK EN VSS VSS VSS VSS PD_B PARK_B SETTLE_B READY zapcap_sequencer
+xanalog VDDA VDDD VSS VREF INP INN OUT PD_B PARK_B SETTLE_B OUT_HIGH OUT_LOW zapcap_analog
+xsequencer CLK EN VSS VSS VSS VSS VSS OUT_HIGH OUT_LOW PD_B PARK_B SETTLE_B READY zapcap_sequencer
 
 * Supplies, reference, clock and enable
 vdda VDDA 0 {vdd}
@@ -39,7 +39,8 @@ cinn inn_source INN 10n
 * Sampling load
 cload OUT VSS 2p
 
-.save v(OUT) v(VREF) v(inp_source) v(inn_source) v(READY) v(VDDD)
+.save v(OUT) v(VREF) v(inp_source) v(inn_source) v(READY) v(VDDD) v(OUT_HIGH) v(OUT_LOW)
++ v(xanalog.xchannel.XP) v(xanalog.xchannel.XN)
 
 .control
 tran 2u 42m 0 5u
@@ -48,6 +49,19 @@ let half_supply = mean(v(VDDD)) / 2
 meas tran ready_time when v(READY)=$&half_supply rise=1
 let ready_ms = 1000 * ready_time
 echo "ready_ms = $&ready_ms"
+
+* No restore over the run
+* READY must stay high from its first rise to the end, and neither window output may
+* assert after the release.
+let ready_low = v(READY) lt half_supply
+let ready_settled_time = ready_time + 0.1m
+meas tran ready_low_after max ready_low from=$&ready_settled_time to=42m
+let window_out = max(v(OUT_HIGH), v(OUT_LOW))
+meas tran window_peak max window_out from=1.2m to=42m
+let restores = ready_low_after
+let window_asserted = window_peak gt half_supply
+echo "restores = $&restores"
+echo "window_asserted = $&window_asserted"
 
 * Tone gain over exactly 3 periods of 75 Hz and 2 of 50 Hz, after READY
 * The window opens at 2 ms, so a READY later than that leaves the gain unprinted.
@@ -75,6 +89,14 @@ if ready_time < 2m
   let mains_second_out_mv = 2e3 * sqrt(mean(output * cos(phase))^2 + mean(output * sin(phase))^2)
   echo "mains_out_mv = $&mains_out_mv"
   echo "mains_second_out_mv = $&mains_second_out_mv"
+
+  * Where XP and XN sit over the window
+  let xp_from_vref = v(xanalog.xchannel.XP)[1000,20999] - v(VREF)[1000,20999]
+  let xn_from_out = v(xanalog.xchannel.XN)[1000,20999] - v(OUT)[1000,20999]
+  let xp_from_vref_mv = 1000 * mean(xp_from_vref)
+  let xn_from_out_mv = 1000 * mean(xn_from_out)
+  echo "xp_from_vref_mv = $&xp_from_vref_mv"
+  echo "xn_from_out_mv = $&xn_from_out_mv"
 end
 .endc
 

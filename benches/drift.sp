@@ -5,7 +5,7 @@
 
 .param tone = 5m
 
-xdut VDDA VDDD VSS VREF INP INN OUT PD_B PARK_B SETTLE_B zapcap_analog
+xdut VDDA VDDD VSS VREF INP INN OUT PD_B PARK_B SETTLE_B OUT_HIGH OUT_LOW zapcap_analog
 
 * Supplies and reference
 vdda VDDA 0 {vdd}
@@ -32,7 +32,7 @@ cinn inn_source INN 10n
 * Sampling load
 cload OUT VSS 2p
 
-.save v(OUT) v(VREF)
+.save v(OUT) v(VREF) v(VDDD) v(OUT_HIGH) v(OUT_LOW)
 
 .control
 * A 20 us step resolves the tone well enough for its mean, which moves over seconds.
@@ -50,6 +50,19 @@ echo "mean_100ms_mv = $&mean_100ms_mv"
 echo "mean_500ms_mv = $&mean_500ms_mv"
 echo "mean_1s_mv = $&mean_1s_mv"
 echo "mean_2s_mv = $&mean_2s_mv"
+
+* The window detector must never assert after the release
+let half_supply = mean(v(VDDD)) / 2
+let window_out = max(v(OUT_HIGH), v(OUT_LOW))
+meas tran window_peak max window_out from=1.1m to=2
+meas tran out_peak max deviation from=1.1m to=2
+meas tran out_trough min deviation from=1.1m to=2
+let window_asserted = window_peak gt half_supply
+let out_peak_mv = 1000 * out_peak
+let out_trough_mv = 1000 * out_trough
+echo "out_peak_mv = $&out_peak_mv"
+echo "out_trough_mv = $&out_trough_mv"
+echo "window_asserted = $&window_asserted"
 .endc
 
 .end

@@ -10,7 +10,7 @@
 * The control block below measures from the same 300 us.
 
 * Channel A, SETTLE_COUNT 0
-xanalog_a VDDA VDDD VSS VREF_A INP_A INN_A OUT_A PD_B_A PARK_B_A SETTLE_B_A zapcap_analog
+xanalog_a VDDA VDDD VSS VREF_A INP_A INN_A OUT_A PD_B_A PARK_B_A SETTLE_B_A OUT_HIGH_A OUT_LOW_A zapcap_analog
 vref_source_a vref_source_a 0 {vref}
 rvref_a vref_source_a VREF_A 100
 vinp_a inp_source_a 0 pwl(0 0 {enable_time} 0 {enable_time + 1u} {eoffset})
@@ -22,7 +22,7 @@ cinn_a inn_source_a INN_A 10n
 cload_a OUT_A VSS 2p
 
 * Channel B, SETTLE_COUNT 15
-xanalog_b VDDA VDDD VSS VREF_B INP_B INN_B OUT_B PD_B_B PARK_B_B SETTLE_B_B zapcap_analog
+xanalog_b VDDA VDDD VSS VREF_B INP_B INN_B OUT_B PD_B_B PARK_B_B SETTLE_B_B OUT_HIGH_B OUT_LOW_B zapcap_analog
 vref_source_b vref_source_b 0 {vref}
 rvref_b vref_source_b VREF_B 100
 vinp_b inp_source_b 0 pwl(0 0 {enable_time} 0 {enable_time + 1u} {eoffset})
@@ -35,8 +35,8 @@ cload_b OUT_B VSS 2p
 
 * Sequencers
 xsequencer CLK
-+ EN COUNT_LOW COUNT_LOW COUNT_LOW COUNT_LOW PD_B_A PARK_B_A SETTLE_B_A READY_A
-+ EN COUNT_HIGH COUNT_HIGH COUNT_HIGH COUNT_HIGH PD_B_B PARK_B_B SETTLE_B_B READY_B
++ EN COUNT_LOW COUNT_LOW COUNT_LOW COUNT_LOW VSS OUT_HIGH_A OUT_LOW_A PD_B_A PARK_B_A SETTLE_B_A READY_A
++ EN COUNT_HIGH COUNT_HIGH COUNT_HIGH COUNT_HIGH VSS OUT_HIGH_B OUT_LOW_B PD_B_B PARK_B_B SETTLE_B_B READY_B
 + zapcap_sequencer_pair
 
 * Supplies, clock and enable
@@ -49,7 +49,7 @@ vclock CLK 0 pulse(0 {vdd} 7u 20n 20n 15.24u 30.5176u)
 ven EN 0 pwl(0 0 {enable_time} 0 {enable_time + 20n} {vdd})
 
 .save v(OUT_A) v(VREF_A) v(READY_A) v(OUT_B) v(VREF_B) v(READY_B) v(VDDD)
-+ v(xanalog_a.xchannel.XP) v(xanalog_b.xchannel.XP)
++ v(xanalog_a.xchannel.XP) v(xanalog_b.xchannel.XP) v(xanalog_a.xchannel.XN) v(xanalog_b.xchannel.XN)
 
 .control
 tran 1u 3m 0 2u
@@ -103,8 +103,12 @@ let xp_a = v(xanalog_a.xchannel.XP) - v(VREF_A)
 let xp_b = v(xanalog_b.xchannel.XP) - v(VREF_B)
 meas tran release_a find offset_a at=$&end_a
 meas tran release_b find offset_b at=$&end_b
+let xn_a = v(xanalog_a.xchannel.XN) - v(OUT_A)
+let xn_b = v(xanalog_b.xchannel.XN) - v(OUT_B)
 meas tran released_xp_a find xp_a at=$&end_a
 meas tran released_xp_b find xp_b at=$&end_b
+meas tran released_xn_a find xn_a at=$&end_a
+meas tran released_xn_b find xn_b at=$&end_b
 let release_offset_mv = 1000 * release_a
 if abs(release_b) > abs(release_a)
   let release_offset_mv = 1000 * release_b
@@ -115,6 +119,11 @@ if abs(released_xp_b) > abs(released_xp_a)
 end
 echo "release_offset_mv = $&release_offset_mv"
 echo "released_xp_mv = $&released_xp_mv"
+let released_xn_mv = 1000 * released_xn_a
+if abs(released_xn_b) > abs(released_xn_a)
+  let released_xn_mv = 1000 * released_xn_b
+end
+echo "released_xn_mv = $&released_xn_mv"
 .endc
 
 .end

@@ -1,9 +1,10 @@
 * ZAPCAP analog top: channel, bias and switch drivers
 
-.subckt zapcap_analog VDDA VDDD VSS VREF INP INN OUT PD_B PARK_B SETTLE_B
+.subckt zapcap_analog VDDA VDDD VSS VREF INP INN OUT PD_B PARK_B SETTLE_B OUT_HIGH OUT_LOW
 
-xchannel VDDA VSS VREF INP INN OUT IBIAS PD PD_DRIVE SETTLE_B_DRIVE SETTLE_WELL PARK PARK_B_DRIVE zapcap_channel
-xbias VDDA VSS PD_DRIVE PD IBIAS zapcap_bias
+xchannel VDDA VSS VREF INP INN OUT IBIAS IBIAS_WINDOW PD PD_DRIVE SETTLE_B_DRIVE SETTLE_WELL PARK PARK_B_DRIVE
++ OUT_HIGH OUT_LOW zapcap_channel
+xbias VDDA VSS PD_DRIVE PD IBIAS IBIAS_WINDOW zapcap_bias
 
 * Switch drivers
 * Each control comes low-active straight from a sequencer flop. One inverter drives both
@@ -24,5 +25,7 @@ cwire_park PARK VSS 5f
 cwire_park_b_drive PARK_B_DRIVE VSS 5f
 cwire_settle_b_drive SETTLE_B_DRIVE VSS 8f
 cwire_settle_well SETTLE_WELL VSS 5f
+cwire_out_high OUT_HIGH VSS 10f
+cwire_out_low OUT_LOW VSS 10f
 
 .ends zapcap_analog
