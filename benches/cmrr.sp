@@ -72,11 +72,33 @@ else
   let held_at_release = 1
 end
 echo "held_at_release = $&held_at_release"
+set hold_state = "$&held_at_release"
 op
 let xp_from_vref_mv = 1000 * (v(xdut.xchannel.XP) - v(VREF))
 let xn_from_out_mv = 1000 * (v(xdut.xchannel.XN) - v(OUT))
 echo "xp_from_vref_mv = $&xp_from_vref_mv"
 echo "xn_from_out_mv = $&xn_from_out_mv"
+
+* Rest point of XP and XN
+* With the hold open and gmin at 1e-19, as in the steady bench, the devices' own currents
+* set XP and XN. ngspice may reach this point only by its transient fallback, so the figures
+* go to rest_point.txt and operating_point.py prints them only if the section between the
+* markers converged. The hold and gmin are put back before the analyses below.
+echo "rest point: begin"
+alter rhold_xp = 1e30
+alter rhold_xn = 1e30
+option gmin=1e-19
+op
+let rest_xp_from_vref_mv = 1000 * (v(xdut.xchannel.XP) - v(VREF))
+let rest_xn_from_out_mv = 1000 * (v(xdut.xchannel.XN) - v(OUT))
+echo "rest_xp_from_vref_mv $&rest_xp_from_vref_mv" > rest_point.txt
+echo "rest_xn_from_out_mv $&rest_xn_from_out_mv" >> rest_point.txt
+option gmin=1e-15
+if $hold_state = 1
+  alter rhold_xp = 1
+  alter rhold_xn = 1
+end
+echo "rest point: end"
 
 * Differential, then common mode
 ac lin 1 50 50

@@ -52,3 +52,54 @@ def test_bench_fails_without_a_log(tmp_path):
     result = run_in(tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
+
+
+def with_rest_point(before, rest):
+    converged = (CASES / "op_converged.log").read_text()
+    fallback = (CASES / "op_fallback.log").read_text()
+    pick = {"converged": converged, "fallback": fallback}
+    return pick[before] + "rest point: begin\n" + pick[rest] + "rest point: end\n"
+
+
+def test_rest_point_figures_are_printed_when_it_converged(tmp_path):
+    (tmp_path / "run.log").write_text(with_rest_point("converged", "converged"))
+    (tmp_path / "rest_point.txt").write_text("rest_xp_from_vref_mv 67.135\nrest_xn_from_out_mv 70.01\n")
+    result = run_in(tmp_path)
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == [
+        "transient_fallbacks = 0",
+        "rest_point_fallbacks = 0",
+        "rest_xp_from_vref_mv = 67.135",
+        "rest_xn_from_out_mv = 70.01",
+    ]
+
+
+def test_rest_point_fallback_is_reported_and_its_figures_dropped(tmp_path):
+    (tmp_path / "run.log").write_text(with_rest_point("converged", "fallback"))
+    (tmp_path / "rest_point.txt").write_text("rest_xp_from_vref_mv -747.176\n")
+    result = run_in(tmp_path)
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == ["transient_fallbacks = 0", "rest_point_fallbacks = 1"]
+    assert "not printed" in result.stderr
+
+
+def test_fallback_outside_the_rest_point_still_fails(tmp_path):
+    (tmp_path / "run.log").write_text(with_rest_point("fallback", "converged"))
+    (tmp_path / "rest_point.txt").write_text("rest_xp_from_vref_mv 67.135\n")
+    result = run_in(tmp_path)
+    assert result.returncode == 1
+    assert "transient fallback" in result.stderr
+
+
+def test_rest_point_section_without_an_end_fails(tmp_path):
+    text = (CASES / "op_converged.log").read_text() + "rest point: begin\n"
+    (tmp_path / "run.log").write_text(text + (CASES / "op_converged.log").read_text())
+    result = run_in(tmp_path)
+    assert result.returncode == 1
+    assert "no end" in result.stderr
+
+
+def test_converged_rest_point_without_figures_fails(tmp_path):
+    (tmp_path / "run.log").write_text(with_rest_point("converged", "converged"))
+    result = run_in(tmp_path)
+    assert result.returncode == 1
