@@ -43,6 +43,17 @@ echo "output_offset_mv = $&output_offset_mv"
 * A conductance from XP or XN to a rail would make the gain from VREF (and from the
 * op-amp's offset) to OUT differ from 1. At 1 nHz every capacitor is open.
 alter vsettle_b dc = $&supply
+
+* XP and XN at the point the DC gain is read from
+* This is the operating point that the AC run below solves again. At 27 C and below,
+* gmin outweighs the devices on XP and XN, so there it is the simulator's point (the ac
+* bench holds these nodes instead, and the steady bench lowers gmin).
+op
+let xp_from_vref_mv = 1000 * (v(xdut.xchannel.XP) - v(VREF))
+let xn_from_out_mv = 1000 * (v(xdut.xchannel.XN) - v(OUT))
+echo "xp_from_vref_mv = $&xp_from_vref_mv"
+echo "xn_from_out_mv = $&xn_from_out_mv"
+
 ac lin 1 1e-9 1e-9
 let dc_gain = mag(v(OUT)) / mag(v(VREF))
 echo "dc_gain = $&dc_gain"
