@@ -3,7 +3,7 @@
 .include $ROOT/netlist/zapcap_analog.spice
 .include $ROOT/netlist/zapcap_channel.spice
 
-xdut VDDA VDDD VSS VREF INP INN OUT PD_B PARK_B SETTLE_B zapcap_analog
+xdut VDDA VDDD VSS VREF INP INN OUT PD_B PARK_B SETTLE_B OUT_HIGH OUT_LOW zapcap_analog
 
 * Supplies and reference
 * The ripple is on VDDA alone, and VDDD stays clean.
