@@ -15,7 +15,7 @@ cwire_vref VREF VSS 30f
 cwire_inp INP VSS 10f
 cwire_inn INN VSS 10f
 cwire_ibias IBIAS VSS 10f
-xbias VDDA VSS PD_B PD IBIAS zapcap_bias
+xbias VDDA VSS PD_B PD IBIAS IBIAS_WINDOW zapcap_bias
 
 * State that a release leaves
 * These chokes can hold XP at VREF and XN at OUT for DC alone, as S+ and S- leave them at

@@ -13,7 +13,8 @@ Renable enable_source enable_in 1k
 Xinv_b enable_in 0 0 vddd vddd en_b sky130_fd_sc_hd__inv_1
 Xinv en_b 0 0 vddd vddd en sky130_fd_sc_hd__inv_1
 
-Xbias vdda 0 en en_b ibias zapcap_bias
+Xbias vdda 0 en en_b ibias ibias_window zapcap_bias
+Xwindow_load ibias_window ibias_window 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * Op-amp as the load, a follower of VREF woken by the same enable
 Vsense_load ibias load 0

@@ -233,3 +233,17 @@ N 2220 40 2220 70 {lab=VSS}
 N 2220 70 2220 140 {lab=VSS}
 N 2140 40 2180 40 {lab=EN}
 C {lab_pin.sym} 2140 40 0 0 {name=l28 sig_type=std_logic lab=EN}
+C {opin.sym} 2860 -360 0 0 {name=p6 lab=IBIAS_WINDOW}
+T {Window detector leg
+MP10 (W1/L16) copies about an eighth of the core
+current (63 nA at tt) into the window detector,
+which needs about 31 nA in each of its branches.
+PBIAS at VDDA turns it off with the others.} 2680 -760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 -440 0 0 {name=MP10 W=1 L=16 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2460 -560 2760 -560 {lab=VDDA}
+N 2760 -560 2760 -470 {lab=VDDA}
+N 2760 -470 2760 -440 {lab=VDDA}
+N 2420 -510 2720 -510 {lab=PBIAS}
+N 2720 -510 2720 -440 {lab=PBIAS}
+N 2760 -410 2760 -360 {lab=IBIAS_WINDOW}
+N 2760 -360 2860 -360 {lab=IBIAS_WINDOW}

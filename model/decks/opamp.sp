@@ -8,7 +8,8 @@ vss VSS 0 0
 vref VREF 0 {vref}
 
 * Bias from its own cell, enabled
-xbias VDDA VSS VDDA VSS IBIAS zapcap_bias
+xbias VDDA VSS VDDA VSS IBIAS IBIAS_WINDOW zapcap_bias
+xwindow_load IBIAS_WINDOW IBIAS_WINDOW VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 cwire_ibias IBIAS VSS 10f
 
 * DC servo: OUT back to INN through 1 Gohm and 1 F, so OUT rests at VREF plus the offset

@@ -10,7 +10,8 @@
 vdda VDDA 0 {vdd}
 vss VSS 0 0
 vref VREF 0 {vref}
-xbias VDDA VSS VDDA VSS IBIAS zapcap_bias
+xbias VDDA VSS VDDA VSS IBIAS IBIAS_WINDOW zapcap_bias
+xwindow_load IBIAS_WINDOW IBIAS_WINDOW VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 cwire_ibias IBIAS VSS 10f
 
 * INN held where the servo left it, INP swept about VREF
