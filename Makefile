@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-CELLS := zapcap_opamp zapcap_capacitor_array zapcap_pseudoresistor zapcap_switch zapcap_bias
+CELLS := zapcap_opamp zapcap_capacitor_array zapcap_pseudoresistor zapcap_switch zapcap_bias zapcap_window
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists cosim layout channel plots
