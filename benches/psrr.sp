@@ -89,8 +89,17 @@ option gmin=1e-19
 op
 let rest_xp_from_vref_mv = 1000 * (v(xdut.xchannel.XP) - v(VREF))
 let rest_xn_from_out_mv = 1000 * (v(xdut.xchannel.XN) - v(OUT))
+set rest_xp_first = "$&rest_xp_from_vref_mv"
+set rest_xn_first = "$&rest_xn_from_out_mv"
 echo "rest_xp_from_vref_mv $&rest_xp_from_vref_mv" > rest_point.txt
 echo "rest_xn_from_out_mv $&rest_xn_from_out_mv" >> rest_point.txt
+option gmin=1e-20 abstol=1e-13 reltol=1e-4
+op
+let rest_xp_low_tolerance = 1000 * (v(xdut.xchannel.XP) - v(VREF))
+let rest_xn_low_tolerance = 1000 * (v(xdut.xchannel.XN) - v(OUT))
+let rest_resolution_mv = max(abs(rest_xp_low_tolerance - $rest_xp_first), abs(rest_xn_low_tolerance - $rest_xn_first))
+echo "rest_resolution_mv $&rest_resolution_mv" >> rest_point.txt
+option abstol=1e-12 reltol=1e-3
 option gmin=1e-15
 if $hold_state = 1
   alter rhold_xp = 1

@@ -44,7 +44,8 @@ rforce_xn force_xn xdut.xchannel.XN 1
 * other two, set once the channel's operating point is known.
 .subckt bench_ibias vdd out pdb vss
 xinv pdb vss vss vdd vdd pd sky130_fd_sc_hd__inv_1
-xbias vdd vss pdb pd out zapcap_bias
+xbias vdd vss pdb pd out window zapcap_bias
+xwindow_load window window vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 .ends bench_ibias
 vpd_copy pd_copy 0 0
 
