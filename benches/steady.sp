@@ -18,10 +18,10 @@ vpark_b PARK_B 0 {vdd}
 vsettle_b SETTLE_B 0 {vdd}
 
 * Leads: 10 kohm || 10 nF each; Cin hides their DC from XP and XN
-vinp inp_source 0 0
+vinp inp_source 0 dc 0 ac 0.5
 rinp inp_source INP 10k
 cinp inp_source INP 10n
-vinn inn_source 0 0
+vinn inn_source 0 dc 0 ac 0.5 180
 rinn inn_source INN 10k
 cinn inn_source INN 10n
 
@@ -31,11 +31,14 @@ cload OUT VSS 2p
 * Rest-point search
 * XP and XN are forced from VREF and OUT by these sources, so the device currents on each
 * node are read as branch currents at a well-conditioned point instead of being balanced
-* by the solver on a teraohm node. At 0 V they are the open channel as drawn.
+* by the solver on a teraohm node. The chokes carry nothing above a microhertz, so an AC run
+* sees the open channel held at the forced point.
 vforce_xp force_xp VREF 0
-rforce_xp force_xp xdut.xchannel.XP 1
+rforce_xp force_xp choke_xp 1
+lforce_xp choke_xp xdut.xchannel.XP 1e24
 vforce_xn force_xn OUT 0
-rforce_xn force_xn xdut.xchannel.XN 1
+rforce_xn force_xn choke_xn 1
+lforce_xn choke_xn xdut.xchannel.XN 1e24
 
 * Op-amp copies for the input window at the steady state
 * Each holds its inputs at a common mode CM (with the AC stimulus on INP). A DC-only servo
@@ -88,7 +91,7 @@ cload_high out_high 0 2p
 * search runs twice, the second time with abstol and gmin ten times lower, and
 * gmin_move_mv is the largest move of any printed figure between the two, or the last step
 * of either search if that is larger. The figures are read at the last point of the search.
-set tolerances = ( "abstol=1e-17 gmin=1e-19 reltol=1e-5 vntol=1e-9" "abstol=1e-18 gmin=1e-20 reltol=1e-5 vntol=1e-9" )
+set tolerances = ( "abstol=1e-18 gmin=1e-19 reltol=1e-5 vntol=1e-9" "abstol=1e-19 gmin=1e-20 reltol=1e-5 vntol=1e-9" )
 set pass = 0
 foreach tolerance $tolerances
   option $tolerance
@@ -198,6 +201,18 @@ foreach tolerance $tolerances
     echo "gmin_move_mv = $&gmin_move_mv"
   end
 end
+
+* Channel gain at 100 Hz at the rest point, and where a release leaves XP and XN
+ac lin 1 100 100
+let gain_at_rest = db(v(OUT) / (v(inp_source) - v(inn_source)))
+set gain_at_rest = "$&gain_at_rest"
+alter vforce_xp dc = 0
+alter vforce_xn dc = 0
+ac lin 1 100 100
+let gain_at_release = db(v(OUT) / (v(inp_source) - v(inn_source)))
+let rest_gain_change_db = $gain_at_rest - gain_at_release
+echo "gain_at_rest_db = $gain_at_rest"
+echo "rest_gain_change_db = $&rest_gain_change_db"
 
 * Op-amp gain at the steady-state XP -/+ 100 mV, against mid-rail
 option abstol=1e-12 gmin=1e-15 reltol=1e-3 vntol=1e-6
