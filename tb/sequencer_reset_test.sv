@@ -8,6 +8,7 @@ module sequencer_reset_test;
     localparam int SETTLE_COUNT = 15;
     localparam int RESET_CYCLES = 4;
     localparam int WAKE_CYCLES = 2 + 1 + 4 + 24 + SETTLE_COUNT + 8;
+    localparam int RESTORE_CYCLES = 24 + SETTLE_COUNT + 8;
 
     // EN falls 100 ns in rather than at zero, so that the fall cannot race the flops' always
     // blocks as they start to wait on it. The first sample is 1 us later, well before the
@@ -19,12 +20,20 @@ module sequencer_reset_test;
     logic [3:0] settle_count = 4'(SETTLE_COUNT);
 
     // Two copies, EN falling from high and from unknown
+    // The first copy has RESTORE and OUT_HIGH high from time zero, as a host holding its
+    // request and OUT far off would leave them. The second copy's RESTORE, OUT_HIGH and
+    // OUT_LOW stay unknown until EN falls.
     logic en_from_high = 1'b1;
     logic en_from_unknown;
+    logic restore_from_high = 1'b1;
+    logic out_high_from_high = 1'b1;
+    logic out_low_from_high = 1'b0;
+    logic restore_from_unknown, out_high_from_unknown, out_low_from_unknown;
     wire [3:0] outputs_from_high, outputs_from_unknown;
 
     logic checking = 1'b0;
     logic [1:0] ready_seen = 2'b00;
+    logic [1:0] restore_seen = 2'b00;
     int unknown_outputs = 0;
     int samples = 0;
 
@@ -32,6 +41,9 @@ module sequencer_reset_test;
         .clk         (clk),
         .en          (en_from_high),
         .settle_count(settle_count),
+        .restore     (restore_from_high),
+        .out_high    (out_high_from_high),
+        .out_low     (out_low_from_high),
         .pd_b        (outputs_from_high[3]),
         .park_b      (outputs_from_high[2]),
         .settle_b    (outputs_from_high[1]),
@@ -42,6 +54,9 @@ module sequencer_reset_test;
         .clk         (clk),
         .en          (en_from_unknown),
         .settle_count(settle_count),
+        .restore     (restore_from_unknown),
+        .out_high    (out_high_from_unknown),
+        .out_low     (out_low_from_unknown),
         .pd_b        (outputs_from_unknown[3]),
         .park_b      (outputs_from_unknown[2]),
         .settle_b    (outputs_from_unknown[1]),
@@ -51,7 +66,8 @@ module sequencer_reset_test;
     always #(HALF_PERIOD_US) clk = ~clk;
 
     // Output sampling
-    // Every output bit of either copy that reads x or z at a sample counts once.
+    // Every output bit of either copy that reads x or z at a sample counts once. A restore
+    // counts as seen when a copy closes its settle switches with the bias on after READY.
     task automatic sample();
         samples++;
         foreach (outputs_from_high[bit_index]) begin
@@ -60,6 +76,10 @@ module sequencer_reset_test;
         end
         if (outputs_from_high[0] === 1'b1) ready_seen[0] = 1'b1;
         if (outputs_from_unknown[0] === 1'b1) ready_seen[1] = 1'b1;
+        if (ready_seen[0] && outputs_from_high[3] === 1'b1 && outputs_from_high[1] === 1'b0)
+            restore_seen[0] = 1'b1;
+        if (ready_seen[1] && outputs_from_unknown[3] === 1'b1 && outputs_from_unknown[1] === 1'b0)
+            restore_seen[1] = 1'b1;
     endtask
 
     always @(negedge clk) begin
@@ -79,6 +99,9 @@ module sequencer_reset_test;
         #(DROP_US / 2);
         en_from_high = 1'b0;
         en_from_unknown = 1'b0;
+        restore_from_unknown = 1'b0;
+        out_high_from_unknown = 1'b0;
+        out_low_from_unknown = 1'b0;
         #(SETTLE_US);
         checking = 1'b1;
         sample();
@@ -96,6 +119,22 @@ module sequencer_reset_test;
         if (ready_seen != 2'b11)
             $fatal(1, "READY rose in copies %b of 11 in %0d samples, so the wake-up was not covered",
                    ready_seen, samples);
+
+        // Host restore, then an automatic one
+        // The first copy restores by itself meanwhile, from OUT_HIGH held high.
+        restore_from_unknown = 1'b1;
+        repeat (2) @(negedge clk);
+        restore_from_unknown = 1'b0;
+        repeat (RESTORE_CYCLES + 8) @(negedge clk);
+        out_low_from_unknown = 1'b1;
+        repeat (40) @(negedge clk);
+        out_low_from_unknown = 1'b0;
+        repeat (RESTORE_CYCLES + 8) @(negedge clk);
+        #1;
+
+        if (restore_seen != 2'b11)
+            $fatal(1, "a restore followed READY in copies %b of 11, so the restore was not covered",
+                   restore_seen);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);
     end
