@@ -66,7 +66,7 @@ echo "window_asserted = $&window_asserted"
 * Tone gain over exactly 3 periods of 75 Hz and 2 of 50 Hz, after READY
 * The window opens at 2 ms, so a READY later than that leaves the gain unprinted.
 if ready_time < 2m
-  linearize v(OUT) v(VREF) v(inp_source) v(inn_source)
+  linearize v(OUT) v(VREF) v(inp_source) v(inn_source) v(xanalog.xchannel.XP) v(xanalog.xchannel.XN)
 
   * Samples 1000 to 20999 of the 2 us grid are 2 ms to 42 ms, end excluded.
   let sample_time = time[1000,20999]

@@ -11,8 +11,10 @@
 .param step = 5m
 .param step_time = 11.289m
 .param restore_phase = 0
-.param pulse_time = {7u + 534 * 30.5176u + restore_phase * 30.5176u}
-.param pulse_width = 61.0352u
+.param clock_period = 30.5176u
+.param pulse_edge = 16.3034m
+.param pulse_time = {restore_phase * clock_period + pulse_edge}
+.param pulse_width = {2 * clock_period}
 
 xanalog VDDA VDDD VSS VREF INP INN OUT PD_B PARK_B SETTLE_B OUT_HIGH OUT_LOW zapcap_analog
 xsequencer CLK EN VSS VSS VSS VSS RESTORE OUT_HIGH OUT_LOW PD_B PARK_B SETTLE_B READY zapcap_sequencer

@@ -88,10 +88,11 @@ cload_high out_high 0 2p
 * free moves by tens of millivolts with abstol alone, because the pseudo-resistor's inner
 * node is never solved tightly. So XP and XN are forced, and the rest point of each is where
 * the current through its forcing source is zero, found with tight tolerances. The whole
-* search runs twice, the second time with abstol and gmin ten times lower, and
+* search runs twice, the second time with abstol and gmin ten times higher, and
 * gmin_move_mv is the largest move of any printed figure between the two, or the last step
-* of either search if that is larger. The figures are read at the last point of the search.
-set tolerances = ( "abstol=1e-18 gmin=1e-19 reltol=1e-5 vntol=1e-9" "abstol=1e-19 gmin=1e-20 reltol=1e-5 vntol=1e-9" )
+* of either search if that is larger. The figures are those of the first search, at its
+* last point. abstol 1e-19 is past what ngspice converges here.
+set tolerances = ( "abstol=1e-18 gmin=1e-20 reltol=1e-5 vntol=1e-9" "abstol=1e-17 gmin=1e-19 reltol=1e-5 vntol=1e-9" )
 set pass = 0
 foreach tolerance $tolerances
   option $tolerance
