@@ -2,8 +2,8 @@ ZAPCAP datasheet
 ================
 
 ZAPCAP is one capacitively coupled ECG channel on SKY130. Each lead reaches a 100-unit
-MIM input capacitor (Cin, 40.0 pF at tt, E1), and a two-unit feedback capacitor (Cf,
-0.80 pF, E1) closes the loop around a two-stage Miller op-amp, so the passband gain is
+MIM input capacitor (Cin, 40.0 pF at tt, K1), and a two-unit feedback capacitor (Cf,
+0.80 pF, K1) closes the loop around a two-stage Miller op-amp, so the passband gain is
 Cin/Cf = 50 (33.98 dB). The non-inverting side is a mirror image: Cf+ and the
 pseudo-resistor PR+ run from XP to VREF. OUT is single-ended about VREF and drives the SoC
 ADC's 2 pF sampling capacitor. A sequencer on the 32.768 kHz clock powers the channel up
@@ -30,11 +30,11 @@ Figures come from these runs, all on 2026-12-25, and most from R4:
    * - M2
      - ``make model-records`` at commit dfb49b2: ``signoff sim`` of the model bench at the
        three corners, the model's long records below
-   * - E1
+   * - K1
      - ``signoff extract`` of ``signoff/zapcap_capacitor_array.toml`` and
        ``signoff/zapcap_opamp.toml`` at commit c68c3d4, read for Magic's metal4 term on the
        MIM capacitors (Layout)
-   * - P1
+   * - Y1
      - ``make plots`` at commit b1d0ad3, the figures below
    * - L1
      - ``signoff sim signoff/zapcap.toml`` of the ``flow`` and ``reset`` benches at
@@ -54,7 +54,7 @@ Figures come from these runs, all on 2026-12-25, and most from R4:
    * - M3
      - ``make model-records`` at commit f294dec: the model bench at the three corners on the
        drawn pseudo-resistors and switch block, the model's long records below
-   * - P2
+   * - Y2
      - the ``make plots`` runs at commit 381b946 (the ``ac``, ``stability``, ``wake`` and
        ``channel`` benches at tt) and the plot script at commit d4c0a1a, the figures below
    * - Q1
@@ -152,7 +152,7 @@ op-amp is a unity-gain follower of XP = VREF for 24 + SETTLE_COUNT cycles while 
 Cin- charge to the electrode offsets through the leads. S+ and S- are identical and open
 on the same edge, so their charge cancels at OUT to first order. After 8 more cycles READY
 rises. Enable to ready is 1.17 ms with SETTLE_COUNT at 0 and 1.63 ms at 15 (``wake`` bench,
-R4 and P2).
+R4 and Y2).
 
 S+ and S- each sit in an n-well of their own. While the switches are closed, a small nfet
 ties each well to its switch's low end (VREF for S+, OUT for S-), so the switches have no
@@ -227,7 +227,7 @@ op-amp copy from its own bias cell).
    23 to 34 deg of margin, because the 42 pF on XN puts the second-stage pole near 110 kHz,
    right at GBW. Rz was raised to 140 kohm (2 x W0.69/L150 of res_high_po, about 4.2/gm6),
    whose left-half-plane zero near 128 kHz cancels that pole, and Cc is 14 units of
-   20 x 20 um (11.4 pF at tt, 11.9 pF as extracted, E1). Measured: 76.6, 80.1 and 72.6 deg
+   20 x 20 um (11.4 pF at tt, 11.9 pF as extracted, K1). Measured: 76.6, 80.1 and 72.6 deg
    in the settle loop and 91.2, 91.3 and 91.2 deg in the amplifier loop at tt, ss and ff;
    the op-amp alone at unity gain has 71.8, 79.1 and 68.8 deg.
 2. Tail current from slew rate. M5 carries twice the 0.5 uA from the bias cell, 1 uA, which
@@ -415,7 +415,7 @@ their Magic extractions.
 The op-amp's Miller capacitor, 7 x 2 units of 20 x 20 um, fills the bottom of the cell, with
 the two 150 um nulling resistors along its top edge. The input pair is a common centroid
 (ABBA over BAAB) with a dummy at every row end, and the mirror, second stage and bias units
-sit in rows to its right. Extraction adds 0.53 pF between OUT and NZ (E1). That is Magic's
+sit in rows to its right. Extraction adds 0.53 pF between OUT and NZ (K1). That is Magic's
 metal4 term on the Cc units (below), which silicon does not have. It makes the extracted Cc
 4.5 % larger, and 20 log(11.90/11.37) = 0.40 dB accounts for the 0.4 dB by which the
 extracted op-amp's open-loop gain at 1 kHz reads below the schematic's (R2).
@@ -460,7 +460,7 @@ parasitic capacitor, equal their units alone to within 1 fF.
    * - Capacitor
      - Units
      - Extracted
-     - Metal4 term (E1)
+     - Metal4 term (K1)
      - Silicon
    * - Cin, each side
      - 100 of 14 x 14 um
@@ -711,7 +711,7 @@ lead-off detector.
 Figures
 -------
 
-The figures are drawn by ``scripts/plot_datasheet.py`` from fresh runs (P2): the ``ac``,
+The figures are drawn by ``scripts/plot_datasheet.py`` from fresh runs (Y2): the ``ac``,
 ``stability``, ``wake`` and ``channel`` benches at tt, and the model bench at every corner
 (M3).
 

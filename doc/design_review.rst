@@ -304,7 +304,7 @@ and what the named runs show now:
        explained the op-amp's gain at 1 kHz by fringe capacitance.
      - record
      - Silicon values quoted beside the extracted ones, the fringe explanation dropped.
-     - extracted netlists (E1)
+     - extracted netlists (K1)
      - Fixed in the datasheet.
    * - D8
      - The op-amp's INP and INN pins sit on different layers and edges, and inside the op-amp
