@@ -205,3 +205,44 @@ taken in the circuit. After the op-amp's and array's pins moved (D8) the nominal
 same run, so the tt steady-state figures carry a few millivolts of the simulator's
 resolution. The ``release_offset`` row reads the offset after a real release in a
 transient, where gmin does not set it.
+
+The cause was found later (run S8). ngspice's default reltol of 1e-3 leaves the
+pseudo-resistor's inner node, between its two back-to-back devices, unconverged, so the
+free operating point read the devices' currents on XP 20 to 80 times low (23 aA at XP =
+VREF against 1.8 fA with reltol 1e-5 and abstol 1e-18) and put XP 67 mV above VREF. With
+XP free, reltol 1e-5 loses the point to the transient fallback. The ``steady`` bench now
+forces XP and XN through sources and finds where the current through each crosses zero,
+by regula falsi at abstol 1e-18 and reltol 1e-5, then again at abstol 1e-17 and gmin ten
+times higher. XP rests about 170 mV above VREF at tt, and the two searches agree within
+half a millivolt. abstol 1e-19 is past what ngspice converges there.
+
+Rest point in the held benches not resolved at tt and ss
+--------------------------------------------------------
+The benches that hold XP and XN where a release leaves them print the devices' own rest
+point from a free operating point at gmin 1e-19, then solve it again with abstol, gmin and
+reltol ten times lower. At tt and ss that second point is reached only by the transient
+fallback, so the rest figures are dropped and ``rest_point_fallbacks`` is printed
+instead. Putting the steady bench's forced search into the ``ac`` bench, through a
+forcing path switched from 1e30 ohm to 1 ohm, fell back at every point of the search
+(run S9). The resolved rest point and the gain there come from the ``steady`` bench.
+
+Window detector woke with a false OUT_LOW
+----------------------------------------
+The first lower comparator was wired so that its first stage rested high inside the window,
+while the power-down clamp held it low. Each wake-up at ss_m20C_1v62 then drove a pulse onto
+OUT_LOW about 7 us after PD fell. The stage is now wired to rest at VSS inside the window,
+the same level the clamp leaves.
+
+State code of the hold lost in synthesis
+----------------------------------------
+With the restore's states on codes 5 to 7, Yosys found the fourth state bit constant and
+removed it, so the built sequencer had no unused code left and the return of unused codes
+to OFF checked nothing. The hold state takes code 8, so the fourth bit is kept and codes
+7 and 9 to 15 are unused in the gates too.
+
+Restore bench's phase not seen by signoff
+-----------------------------------------
+``signoff`` refused the restore bench with "never uses {restore_phase}" while the deck
+used the name inside a longer expression (``{pulse_edge + restore_phase * clock_period}``).
+It finds a parameter only where the name stands next to a brace, so the expression was
+turned round to ``{restore_phase * clock_period + pulse_edge}``.
