@@ -11,8 +11,8 @@ rvref VREF_SOURCE VREF 100
 
 * Enabled, park and fast-settle released
 xbias VDDA VSS VDDA VSS IBIAS IBIAS_WINDOW zapcap_bias
-xwindow_load IBIAS_WINDOW IBIAS_WINDOW VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xchannel VDDA VSS VREF INP INN OUT IBIAS VSS VDDA VDDA VSS VSS VDDA zapcap_channel
+xchannel VDDA VSS VREF INP INN OUT IBIAS IBIAS_WINDOW VSS VDDA VDDA VSS VSS VDDA OUT_HIGH OUT_LOW
++ zapcap_channel
 
 * Leads: 10 kohm || 10 nF each, differential drive
 vinp INP_SOURCE 0 dc 0 ac 0.5
