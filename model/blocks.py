@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.channel import TERMINALS, CapacitorArray, Channel, Conductance, OpAmp, rest_point
+from model.channel import TERMINALS, CapacitorArray, Channel, Conductance, OpAmp, held_rest_point
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
@@ -134,7 +134,8 @@ def input_capacitance(differential, common):
 def simulate_opamp(folder, simulate=True):
     folder = Path(folder)
     log = run_deck("opamp.sp", folder, simulate)
-    offset = read_figure(log, "offset_mv") * 1e-3
+    # The deck runs the op-amp as a follower of VREF, so its OUT - VREF is -Vos.
+    input_offset = -read_figure(log, "offset_mv") * 1e-3
     inn_dc = read_figure(log, "inn_dc")
     differential = read_table(folder / "opamp_differential.txt", OPAMP_AC_COLUMNS)
     common = read_table(folder / "opamp_common.txt", OPAMP_AC_COLUMNS)
@@ -161,7 +162,7 @@ def simulate_opamp(folder, simulate=True):
     return OpAmp(frequency=frequency, gain=differential["v(OUT)"], common_gain=common["v(OUT)"],
                  input_capacitance=inputs,
                  noise_frequency=noise["frequency"].real, noise_density=noise["inoise_spectrum"].real,
-                 offset=offset, transfer_input=error, transfer_output=out - out_at_rest)
+                 input_offset=input_offset, transfer_input=error, transfer_output=out - out_at_rest)
 
 
 def simulate_array(folder, simulate=True):
@@ -181,9 +182,24 @@ def simulate_array(folder, simulate=True):
     return CapacitorArray(matrix)
 
 
+@dataclass
+class LeakSweeps:
+    """One device's current from its XP or XN side: over +/-0.6 V at the kit's gmin, at
+    gmin 1e-19 for the rest point, and again with abstol and gmin ten times lower."""
+
+    kit: Conductance
+    rest: Conductance
+    check: Conductance
+
+
+LEAK_DECKS = {
+    "pseudoresistor.sp": (("resistor_plus", "-i(va_plus)"), ("resistor_minus", "-i(va_minus)")),
+    "switch.sp": (("switch_plus", "-i(vxp)"), ("switch_minus", "-i(vxn)")),
+}
+
+
 def simulate_leaks(folder, simulate=True):
-    """The pseudo-resistor and the open S+ and S-, each as current from its XP or XN side:
-    the sweeps at the kit's gmin, and those at the lowered gmin for the rest point."""
+    """PR+, PR-, and the open S+ and S-, by name, each with its three sweeps."""
     folder = Path(folder)
 
     def leak(log, name, current, table_name):
@@ -196,13 +212,12 @@ def simulate_leaks(folder, simulate=True):
                            converged=FALLBACK not in log)
 
     sweeps = {}
-    for deck, parts in (("pseudoresistor.sp", (("pseudoresistor", "-i(va)"),)),
-                        ("switch.sp", (("switch_plus", "-i(vxp)"), ("switch_minus", "-i(vxn)")))):
+    for deck, parts in LEAK_DECKS.items():
         log = run_deck(deck, folder, simulate)
         for name, current in parts:
-            sweeps[name] = (leak(log, name, current, f"{name}_iv.txt"),
-                            leak(log, name, current, f"{name}_low_gmin_iv.txt"))
-    return sweeps["pseudoresistor"], sweeps["switch_plus"], sweeps["switch_minus"]
+            sweeps[name] = LeakSweeps(*(leak(log, name, current, f"{name}_{kind}iv.txt")
+                                        for kind in ("", "rest_", "check_")))
+    return sweeps
 
 
 @dataclass
@@ -223,16 +238,28 @@ def simulate_channel(folder, simulate=True):
                       response["frequency"].real, response["response"])
 
 
+def rest_points(sweeps):
+    """XP's and XN's rest points, each from its own pseudo-resistor and switch."""
+    rests = {}
+    for side in ("plus", "minus"):
+        resistor, switch = sweeps[f"resistor_{side}"], sweeps[f"switch_{side}"]
+        try:
+            rests[side] = held_rest_point(resistor.rest, switch.rest, resistor.check, switch.check)
+        except ValueError as problem:
+            raise SimulationError(f"rest point of the {side} side: {problem}") from None
+    return rests
+
+
 def build_channel(folder, temperature_c, simulate=True):
     opamp = simulate_opamp(folder, simulate)
     array = simulate_array(folder, simulate)
-    (resistor, resistor_low), (plus, plus_low), (minus, minus_low) = simulate_leaks(folder, simulate)
-    try:
-        rest_plus, rest_minus = rest_point(resistor_low, plus_low), rest_point(resistor_low, minus_low)
-    except ValueError as problem:
-        raise SimulationError(f"rest point: {problem}") from None
-    return Channel(opamp, array, resistor + plus, resistor + minus, temperature=temperature_c + 273.15,
-                   rest_plus=rest_plus, rest_minus=rest_minus)
+    sweeps = simulate_leaks(folder, simulate)
+    rests = rest_points(sweeps)
+    return Channel(opamp, array,
+                   sweeps["resistor_plus"].kit + sweeps["switch_plus"].kit,
+                   sweeps["resistor_minus"].kit + sweeps["switch_minus"].kit,
+                   temperature=temperature_c + 273.15,
+                   rest_plus=rests["plus"], rest_minus=rests["minus"])
 
 
 def prepare(folder, header, netlist):

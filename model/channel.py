@@ -9,9 +9,11 @@ BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 MIDBAND_HZ = 100.0
 
-# Rest point: local fits within this much of it, and the leakage it needs over their scatter
+# Rest point: local fits within this much of it, the leakage it needs over their scatter, and
+# how far it may move when abstol and gmin fall tenfold
 REST_WINDOW = 0.01
 REST_MARGIN = 10.0
+REST_HOLD = 0.5e-3
 
 # Terminal order of the array's capacitance matrix
 TERMINALS = ("INP", "INN", "XP", "XN", "VREF", "OUT")
@@ -28,7 +30,8 @@ class OpAmp:
     input_capacitance: np.ndarray
     noise_frequency: np.ndarray
     noise_density: np.ndarray
-    offset: float
+    # XP - XN at which OUT balances (Vos), so a follower rests at VREF - Vos
+    input_offset: float
     # Static transfer about the operating point: differential input against OUT's move
     transfer_input: np.ndarray
     transfer_output: np.ndarray
@@ -155,6 +158,24 @@ class RestPoint:
     @property
     def resolved(self):
         return not self.reason
+
+
+def held_rest_point(resistor, switch, resistor_check, switch_check):
+    """The rest point from the sweeps at gmin 1e-19, resolved only where the sweeps with
+    abstol and gmin ten times lower resolve it as well and put it within REST_HOLD of it."""
+    rest = rest_point(resistor, switch)
+    if not rest.resolved:
+        return rest
+    check = rest_point(resistor_check, switch_check)
+    nan = float("nan")
+    if not check.resolved:
+        return RestPoint(nan, rest.leakage, nan, rest.floor,
+                         f"with abstol and gmin ten times lower, {check.reason}")
+    move = abs(check.voltage - rest.voltage)
+    if move > REST_HOLD:
+        return RestPoint(nan, rest.leakage, nan, rest.floor,
+                         f"it moves {1e3 * move:.2f} mV when abstol and gmin fall tenfold")
+    return rest
 
 
 def rest_point(resistor, switch):
@@ -373,8 +394,15 @@ class Channel:
 
     # Offset
     def output_offset(self):
-        # Every DC path on XN lands on OUT, so the op-amp's offset reaches OUT with gain 1.
-        return self.opamp.offset
+        """OUT - VREF at rest, or None where either rest point is not resolved.
+
+        The op-amp holds XN at XP - Vos, and every DC path on XN lands on OUT, so
+        OUT - VREF = (XP - VREF) - (XN - OUT) - Vos.
+        """
+        rests = (self.rest_plus, self.rest_minus)
+        if any(rest is None or not rest.resolved for rest in rests):
+            return None
+        return self.rest_plus.voltage - self.rest_minus.voltage - self.opamp.input_offset
 
     # Noise, input-referred
     def noise_density(self, frequency):

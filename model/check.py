@@ -13,6 +13,7 @@ def midband_figures(channel, run):
     """The figures that the model bench and the long records both give: the model's midband
     gain against the channel run's (model less channel), and what sets the passband."""
     model_gain_db = float(channel.gain_db(MIDBAND_HZ)[0])
+    offset = channel.output_offset()
     return {
         "model_gain_db": model_gain_db,
         "channel_gain_db": run.gain_db,
@@ -25,7 +26,8 @@ def midband_figures(channel, run):
         "highpass_hz": channel.highpass_hz(),
         "lowpass_hz": channel.lowpass_hz(),
         "input_uvrms": channel.input_noise() * 1e6,
-        "output_offset_mv": channel.output_offset() * 1e3,
+        "output_offset_mv": None if offset is None else offset * 1e3,
+        "opamp_input_offset_mv": channel.opamp.input_offset * 1e3,
     }
 
 
@@ -42,18 +44,19 @@ def main():
         figures["channel_cmrr_no_mismatch_db"] = run.cmrr_db
         figures["thd_pct"] = channel.thd_pct(5e-3, 10.0)
 
-        # Rest point, where the sweeps resolve it
-        # S+ and S- are alike, so the leakage into XP stands for both.
+        # Rest points and offset, where the sweeps resolve them
         notes = []
         rests = {"xp": channel.rest_plus, "xn": channel.rest_minus}
         figures["lift_resolved"] = float(all(rest.resolved for rest in rests.values()))
         for node, rest in rests.items():
             if rest.resolved:
                 figures[f"{node}_lift_mv"] = rest.voltage * 1e3
+                figures[f"{node}_leak_fa"] = rest.leakage * 1e15
             else:
                 notes.append(f"{node.upper()} lift not resolved: {rest.reason}")
-        if channel.rest_plus.resolved:
-            figures["leak_fa"] = channel.rest_plus.leakage * 1e15
+        if figures["output_offset_mv"] is None:
+            del figures["output_offset_mv"]
+            notes.append("output offset not resolved: it needs both lifts")
     except (KeyError, ValueError, SimulationError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1

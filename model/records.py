@@ -76,6 +76,7 @@ def table(records, run):
         ("High-pass corner (Hz)", "highpass_hz", "{:.3g}"),
         ("Upper corner (Hz)", "lowpass_hz", "{:.0f}"),
         ("Input noise 0.5 to 500 Hz (uVrms)", "input_uvrms", "{:.2f}"),
+        ("Op-amp input offset, no mismatch (mV)", "opamp_input_offset_mv", "{:.3f}"),
         ("Output offset, no mismatch (mV)", "output_offset_mv", "{:.3f}"),
         ("CMRR at 50 Hz, no mismatch, model (dB)", "cmrr_db", "{:.1f}"),
         ("CMRR at 50 Hz, no mismatch, extracted core (dB)", "channel_cmrr_db", "{:.1f}"),
@@ -102,9 +103,10 @@ def table(records, run):
     unresolved = [c for c in corners if None in (records[c]["xp_lift_mv"], records[c]["xn_lift_mv"])]
     if unresolved:
         gmin_note = [
-            f"At {', '.join(unresolved)} the devices' currents lie below what the lowered-gmin",
-            "sweeps resolve, so the rest point is not given, and the leaks, and so the high-pass",
-            "corner, are taken at 0 V with ngspice's gmin of 1e-15 S a junction.",
+            f"At {', '.join(unresolved)} the lowered-gmin sweeps do not resolve the rest point, or it",
+            "moves when abstol and gmin fall tenfold, so neither it nor the output offset is given,",
+            "and the leaks, and so the high-pass corner, are taken at 0 V with ngspice's gmin of",
+            "1e-15 S a junction.",
         ]
     else:
         gmin_note = []

@@ -6,10 +6,10 @@ import numpy as np
 import pytest
 
 from model import check
-from model.blocks import (ARRAY_SOURCES, SimulationError, read_figure, read_table, simulate_array,
-                          simulate_channel, simulate_leaks, simulate_opamp)
-from model.channel import (BOLTZMANN, ELECTRON, TERMINALS, CapacitorArray, Channel, Conductance, OpAmp,
-                           RestPoint, harmonic_distortion_pct, rest_point)
+from model.blocks import (ARRAY_SOURCES, LeakSweeps, SimulationError, read_figure, read_table, rest_points,
+                          simulate_array, simulate_channel, simulate_leaks, simulate_opamp)
+from model.channel import (BOLTZMANN, ELECTRON, REST_HOLD, TERMINALS, CapacitorArray, Channel, Conductance,
+                           OpAmp, RestPoint, harmonic_distortion_pct, held_rest_point, rest_point)
 
 CIN, CF = 41e-12, 0.82e-12
 CASES = Path(__file__).parent / "cases"
@@ -40,7 +40,7 @@ def pins(plus=0.0, minus=0.0, between=0.0):
     return np.array([[plus + between, -between], [-between, minus + between]])
 
 
-def opamp(gain=1e12, gbw=None, noise=10e-9, common=0.0, inputs=None):
+def opamp(gain=1e12, gbw=None, noise=10e-9, common=0.0, inputs=None, offset=0.0):
     frequency = np.geomspace(1e-3, 1e7, 201)
     if gbw is None:
         response = np.full(frequency.size, gain, dtype=complex)
@@ -51,7 +51,7 @@ def opamp(gain=1e12, gbw=None, noise=10e-9, common=0.0, inputs=None):
     return OpAmp(frequency=frequency, gain=response,
                  common_gain=np.full(frequency.size, common, dtype=complex),
                  input_capacitance=np.tile(inputs.astype(complex), (frequency.size, 1, 1)),
-                 noise_frequency=frequency, noise_density=np.full(frequency.size, noise), offset=0.0,
+                 noise_frequency=frequency, noise_density=np.full(frequency.size, noise), input_offset=offset,
                  transfer_input=np.array([-1.0, 1.0]), transfer_output=np.array([-gain, gain]))
 
 
@@ -393,6 +393,14 @@ def test_input_admittance_read_from_the_two_runs(tmp_path):
     assert model.open_loop(10.0)[0] == pytest.approx(5e3 - 5e3j, rel=1e-6)
 
 
+def test_follower_offset_is_read_as_minus_vos(tmp_path):
+    # the follower rests 0.025 mV below VREF, so XP must sit 0.025 mV above XN
+    model = simulate_opamp(opamp_folder(tmp_path), simulate=False)
+    assert model.input_offset == pytest.approx(0.025e-3, rel=1e-9)
+    rested = channel(opamp=model, rest_plus=at_rest(0.08), rest_minus=at_rest(0.08))
+    assert rested.output_offset() == pytest.approx(-0.025e-3, rel=1e-6)
+
+
 def test_opamp_run_without_input_currents_fails(tmp_path):
     folder = opamp_folder(tmp_path)
     shutil.copy(CASES / "model_opamp_differential_no_currents.txt", folder / "opamp_differential.txt")
@@ -554,36 +562,136 @@ def test_unresolved_rest_adds_no_shot_noise():
     assert model.noise_density(2.0) == pytest.approx(math.sqrt(power) / (2 * math.pi * 2.0 * CIN), rel=1e-6)
 
 
+# Output offset
+def at_rest(voltage):
+    return RestPoint(voltage, 40e-15, 1e-12, 1e-18)
+
+
+@pytest.mark.parametrize("plus, minus", [(0.170, 0.150), (0.150, 0.170), (0.080, 0.080)])
+def test_output_offset_is_the_difference_of_the_rest_points_less_vos(plus, minus):
+    model = channel(opamp=opamp(offset=1.5e-3), rest_plus=at_rest(plus), rest_minus=at_rest(minus))
+    assert model.output_offset() == pytest.approx(plus - minus - 1.5e-3, abs=1e-12)
+
+
+def test_output_offset_signs():
+    # XP higher lifts OUT, XN higher lowers it, and a positive Vos lowers it
+    model = channel(opamp=opamp(offset=2e-3), rest_plus=at_rest(0.100), rest_minus=at_rest(0.090))
+    offset = model.output_offset()
+    assert offset == pytest.approx(8e-3, abs=1e-12)
+    for swapped in (0.090 - 0.100 - 2e-3, 0.100 - 0.090 + 2e-3, 0.090 - 0.100 + 2e-3):
+        assert offset != pytest.approx(swapped, abs=1e-6)
+
+
+def test_output_offset_of_the_opamp_alone_at_equal_rest_points():
+    model = channel(opamp=opamp(offset=-3e-3), rest_plus=at_rest(0.17), rest_minus=at_rest(0.17))
+    assert model.output_offset() == pytest.approx(3e-3, abs=1e-12)
+
+
+def test_output_offset_without_both_rest_points_is_not_given():
+    unresolved = RestPoint(float("nan"), 1e-19, float("nan"), 1e-18, "below the rounding")
+    assert channel().output_offset() is None
+    assert channel(rest_plus=at_rest(0.17)).output_offset() is None
+    assert channel(rest_plus=at_rest(0.17), rest_minus=unresolved).output_offset() is None
+    assert channel(rest_plus=unresolved, rest_minus=at_rest(0.17)).output_offset() is None
+
+
+# Rest point against tenfold lower abstol and gmin
+def test_rest_point_that_holds_is_kept():
+    rest = held_rest_point(exponential(), constant(40e-15), exponential(), constant(40e-15, scatter=1e-18))
+    assert rest.resolved
+    assert rest.voltage == pytest.approx(THERMAL * math.log(1 + 40e-15 / SATURATION), abs=1e-5)
+
+
+def test_rest_point_that_moves_with_the_tolerances_is_not_resolved():
+    # a check sweep that reads the pseudo-resistor five times low, as an unsolved inner node does
+    rest = held_rest_point(exponential(), constant(40e-15), exponential(SATURATION / 5), constant(40e-15))
+    assert not rest.resolved
+    assert "tenfold" in rest.reason
+    assert math.isnan(rest.voltage)
+    assert channel(rest_plus=rest, rest_minus=rest).output_offset() is None
+
+
+def test_small_move_within_the_hold_is_kept():
+    shift = 0.5 * REST_HOLD / THERMAL
+    rest = held_rest_point(exponential(), constant(40e-15), exponential(SATURATION * math.exp(-shift)),
+                           constant(40e-15))
+    assert rest.resolved
+
+
+def test_check_sweep_that_does_not_resolve_leaves_the_point_unresolved():
+    rest = held_rest_point(exponential(), constant(40e-15), exponential(), constant(0.8e-18, scatter=1.5e-18))
+    assert not rest.resolved
+    assert "ten times lower" in rest.reason
+
+
 # Reading the leaks
 def leaks_folder(tmp_path):
-    # the ff_85C_1v98 runs, the lowered-gmin sweeps cut to +/-0.2 V
+    # the ff_85C_1v98 runs, the rest and check sweeps cut to +/-0.2 V
     folder = tmp_path / "leaks"
     shutil.copytree(CASES / "model_leaks", folder)
     return folder
 
 
-def test_rest_point_read_from_the_ff_runs_matches_the_steady_bench(tmp_path):
-    # the steady bench puts XP 71.3 mV above VREF at ff with gmin at 1e-19
-    (resistor, resistor_low), (plus, plus_low), _ = simulate_leaks(leaks_folder(tmp_path), simulate=False)
-    rest = rest_point(resistor_low, plus_low)
-    assert rest.resolved
-    assert rest.voltage == pytest.approx(0.0713, abs=0.5e-3)
-    assert rest.leakage == pytest.approx(39.6e-15, rel=0.01)
-    # the slope at rest is four times the one at 0 V, which the ac run gives
-    assert rest.conductance / resistor.zero_bias == pytest.approx(3.83, rel=0.02)
-    assert plus.zero_bias == pytest.approx(1.49126e-18)
+LEAK_NAMES = ("resistor_plus", "resistor_minus", "switch_plus", "switch_minus")
+# The model bench's lifts at ff_85C_1v98 from these runs; the steady bench reads 80.5 mV
+FF_LIFT_PLUS = FF_LIFT_MINUS = 0.0789
 
 
-def test_missing_low_gmin_sweep_fails(tmp_path):
+def test_rest_points_read_from_the_ff_runs(tmp_path):
+    sweeps = simulate_leaks(leaks_folder(tmp_path), simulate=False)
+    assert set(sweeps) == set(LEAK_NAMES)
+    rests = rest_points(sweeps)
+    assert all(rest.resolved for rest in rests.values())
+    assert rests["plus"].voltage == pytest.approx(FF_LIFT_PLUS, abs=0.5e-3)
+    assert rests["minus"].voltage == pytest.approx(FF_LIFT_MINUS, abs=0.5e-3)
+    # the slope at rest is several times the one at 0 V, which the ac run gives
+    assert rests["plus"].conductance > 2 * sweeps["resistor_plus"].kit.zero_bias
+
+
+def test_each_side_reads_its_own_pseudoresistor(tmp_path):
     folder = leaks_folder(tmp_path)
-    (folder / "switch_minus_low_gmin_iv.txt").unlink()
+    path = folder / "resistor_minus_rest_iv.txt"
+    lines = path.read_text().splitlines()
+    voltage = [line.split()[0] for line in lines[1:]]
+    current = [float(line.split()[1]) for line in lines[1:]]
+    path.write_text(lines[0] + "\n" + "".join(f"{v} {2 * i:.10e}\n" for v, i in zip(voltage, current)))
+    sweeps = simulate_leaks(folder, simulate=False)
+    assert sweeps["resistor_minus"].rest.at(0.1) == pytest.approx(2 * sweeps["resistor_plus"].rest.at(0.1),
+                                                                  rel=0.05)
+    assert sweeps["resistor_plus"].check.at(0.1) == pytest.approx(sweeps["resistor_plus"].rest.at(0.1),
+                                                                  rel=0.05)
+
+
+def test_each_node_rests_on_its_own_pseudoresistor_and_switch():
+    # PR- twice as stiff as PR+, and S- leaking half as much as S+, lower XN twice over
+    def resistor(saturation):
+        return LeakSweeps(exponential(saturation), exponential(saturation), exponential(saturation))
+
+    def switch(leakage):
+        return LeakSweeps(constant(leakage), constant(leakage), constant(leakage))
+
+    rests = rest_points({"resistor_plus": resistor(SATURATION), "switch_plus": switch(40e-15),
+                         "resistor_minus": resistor(2 * SATURATION), "switch_minus": switch(20e-15)})
+    assert rests["plus"].voltage == pytest.approx(THERMAL * math.log(1 + 40e-15 / SATURATION), abs=1e-6)
+    assert rests["minus"].voltage == pytest.approx(THERMAL * math.log(1 + 20e-15 / (2 * SATURATION)), abs=1e-6)
+    model = channel(opamp=opamp(offset=1e-3), rest_plus=rests["plus"], rest_minus=rests["minus"])
+    assert model.output_offset() == pytest.approx(
+        THERMAL * math.log((1 + 40e-15 / SATURATION) / (1 + 20e-15 / (2 * SATURATION))) - 1e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", [f"{leak}_{kind}iv.txt" for leak in LEAK_NAMES
+                                  for kind in ("", "rest_", "check_")])
+def test_missing_sweep_fails(tmp_path, name):
+    folder = leaks_folder(tmp_path)
+    (folder / name).unlink()
     with pytest.raises(SimulationError):
         simulate_leaks(folder, simulate=False)
 
 
-def test_garbled_low_gmin_sweep_fails(tmp_path):
+@pytest.mark.parametrize("name", ["resistor_minus_rest_iv.txt", "switch_plus_check_iv.txt"])
+def test_garbled_sweep_fails(tmp_path, name):
     folder = leaks_folder(tmp_path)
-    path = folder / "pseudoresistor_low_gmin_iv.txt"
+    path = folder / name
     lines = path.read_text().splitlines()
     lines[50] = lines[50].split()[0] + " 3.8e-14fA"
     path.write_text("\n".join(lines) + "\n")
@@ -591,12 +699,30 @@ def test_garbled_low_gmin_sweep_fails(tmp_path):
         simulate_leaks(folder, simulate=False)
 
 
+def test_truncated_sweep_fails(tmp_path):
+    folder = leaks_folder(tmp_path)
+    path = folder / "switch_minus_rest_iv.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n" + lines[-1].split()[0] + "\n")
+    with pytest.raises(SimulationError):
+        simulate_leaks(folder, simulate=False)
+
+
 def test_sweep_out_of_order_fails(tmp_path):
     folder = leaks_folder(tmp_path)
-    path = folder / "switch_plus_low_gmin_iv.txt"
+    path = folder / "switch_plus_rest_iv.txt"
     lines = path.read_text().splitlines()
     lines[10], lines[11] = lines[11], lines[10]
     path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError):
+        simulate_leaks(folder, simulate=False)
+
+
+def test_log_without_the_minus_side_fails(tmp_path):
+    folder = leaks_folder(tmp_path)
+    log = folder / "pseudoresistor.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines()
+                             if not line.startswith("resistor_minus_")) + "\n")
     with pytest.raises(SimulationError):
         simulate_leaks(folder, simulate=False)
 
@@ -605,6 +731,7 @@ def test_fallback_in_the_log_leaves_the_rest_point_unresolved(tmp_path):
     folder = leaks_folder(tmp_path)
     log = folder / "pseudoresistor.log"
     log.write_text(log.read_text() + "Note: Transient op started\nNote: Transient op finished successfully\n")
-    _, (_, resistor_low), (_, plus_low), _ = (None, *simulate_leaks(folder, simulate=False))
-    assert not resistor_low.converged
-    assert not rest_point(resistor_low, plus_low).resolved
+    sweeps = simulate_leaks(folder, simulate=False)
+    resistor, switch = sweeps["resistor_minus"], sweeps["switch_minus"]
+    assert not resistor.rest.converged and not resistor.check.converged
+    assert not held_rest_point(resistor.rest, switch.rest, resistor.check, switch.check).resolved

@@ -44,13 +44,18 @@ wrdata switch_plus_iv.txt -i(vxp)
 dc vxn -0.61 0.6 0.01
 wrdata switch_minus_iv.txt -i(vxn)
 
-* The same with gmin lowered, for the rest point
+* Rest-point sweeps, at gmin 1e-19 and again with abstol and gmin ten times lower
 * gmin's 1e-15 S across the reverse-biased well junction adds 1 fA to the leakage, which is
-* 40 fA at 85 C and 0.08 fA at 27 C.
+* 40 fA at 85 C and 0.16 fA at 27 C.
 option gmin=1e-19
 dc vxp -0.601 0.6 0.001
-wrdata switch_plus_low_gmin_iv.txt -i(vxp)
+wrdata switch_plus_rest_iv.txt -i(vxp)
 dc vxn -0.601 0.6 0.001
-wrdata switch_minus_low_gmin_iv.txt -i(vxn)
+wrdata switch_minus_rest_iv.txt -i(vxn)
+option gmin=1e-20 abstol=1e-13
+dc vxp -0.601 0.6 0.001
+wrdata switch_plus_check_iv.txt -i(vxp)
+dc vxn -0.601 0.6 0.001
+wrdata switch_minus_check_iv.txt -i(vxn)
 .endc
 .end
