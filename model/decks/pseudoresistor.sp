@@ -42,8 +42,10 @@ wrdata resistor_minus_iv.txt -i(va_minus)
 * At 27 C gmin's 1e-15 S carries as much current near 0 V as the devices do, so the rest
 * point is taken at gmin 1e-19 in 1 mV steps, and again with abstol and gmin ten times lower
 * to show that it holds. The steady bench's tolerances (abstol 1e-18, reltol 1e-5) are not
-* used here: a dc sweep under them falls back on a transient op at a third of its points and
-* reads up to 0.4 nA there, while the points that do converge agree with these sweeps.
+* used here: at 27 C a dc sweep under them falls back on a transient op at about one point in
+* ten and reads up to 0.5 nA there, while the points that converge agree with these sweeps.
+* At -20 C most points of these sweeps fall back, and the model leaves the rest point
+* unresolved.
 option gmin=1e-19
 dc va_plus -0.601 0.6 0.001
 wrdata resistor_plus_rest_iv.txt -i(va_plus)
