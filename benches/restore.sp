@@ -7,12 +7,12 @@
 
 * READY rises 1.289 ms after time zero, and the step lands 10 ms after it. The pulse lasts two
 * CLK periods, the shortest that the datasheet allows, and starts restore_phase of a period
-* after the rising CLK edge at 16.303 ms (edge 534, counted from the first at 7 us).
+* after the rising CLK edge at 12.306 ms (edge 403, counted from the first at 7 us).
 .param step = 5m
 .param step_time = 11.289m
 .param restore_phase = 0
 .param clock_period = 30.5176u
-.param pulse_edge = 16.3034m
+.param pulse_edge = 12.3056m
 .param pulse_time = {restore_phase * clock_period + pulse_edge}
 .param pulse_width = {2 * clock_period}
 
@@ -48,7 +48,7 @@ cload OUT VSS 2p
 .save v(OUT) v(VREF) v(READY) v(VDDD) v(RESTORE) v(OUT_HIGH) v(OUT_LOW)
 
 .control
-tran 5u 20m 0 10u
+tran 5u 15m 0 10u
 wrdata restore.txt v(OUT)-v(VREF) v(READY) v(RESTORE)
 let half_supply = mean(v(VDDD)) / 2
 let deviation = abs(v(OUT) - v(VREF))

@@ -7,71 +7,15 @@ MIM input capacitor (Cin, 40.0 pF at tt, K1), and a two-unit feedback capacitor 
 Cin/Cf = 50 (33.98 dB). The non-inverting side is a mirror image: Cf+ and the
 pseudo-resistor PR+ run from XP to VREF. OUT is single-ended about VREF and drives the SoC
 ADC's 2 pF sampling capacitor. A sequencer on the 32.768 kHz clock powers the channel up
-and raises READY 1.63 ms after EN.
-
-Figures come from these runs, all on 2026-12-25, and most from R4:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - What was run
-   * - R1
-     - ``signoff run signoff/zapcap.toml`` at commit d92f249, every block a schematic with
-       estimated wire loads (the design review's status column quotes it)
-   * - R2
-     - ``signoff run`` of every configuration at commit 64007ee, the first run on the drawn core
-   * - R3
-     - ``signoff run signoff/zapcap.toml`` at commit b1d0ad3, and ``signoff run`` of
-       ``signoff/zapcap_opamp.toml`` and ``signoff/zapcap_capacitor_array.toml`` on the same
-       sources (commit 2d4a216)
-   * - M1
-     - ``make model-records`` at commit b1d0ad3, the model's long records
-   * - M2
-     - ``make model-records`` at commit dfb49b2: ``signoff sim`` of the model bench at the
-       three corners, the model's long records below
-   * - K1
-     - ``signoff extract`` of ``signoff/zapcap_capacitor_array.toml`` and
-       ``signoff/zapcap_opamp.toml`` at commit c68c3d4, read for Magic's metal4 term on the
-       MIM capacitors (Layout)
-   * - Y1
-     - ``make plots`` at commit b1d0ad3, the figures below
-   * - L1
-     - ``signoff sim signoff/zapcap.toml`` of the ``flow`` and ``reset`` benches at
-       tt_27C_1v80, commit 0567c87
-   * - S6
-     - ``signoff sim`` of the ``ac`` bench at ss_m20C_1v62 on a copy of commit c68c3d4 with the
-       thick-oxide pseudo-resistor, read for ngspice's transient fallback (Design failures)
-   * - S7
-     - ``signoff sim`` of the ``steady`` bench at tt_27C_1v80 with gmin from 1e-18 to 1e-22, on
-       the reworked channel before the op-amp's and array's pins moved (D8)
-   * - W1 to W3
-     - ``make drift`` at ff_85C_1v98 (outside CI): W1 with 5 mVpp and W2 with 2 mVpp at the
-       input on the reworked channel, W3 with 5 mVpp on the design of commit c68c3d4
-   * - X2
-     - ``signoff sim`` of the crossings configuration at ss_85C_1v62 and ff_85C_1v62 on the
-       reworked channel (Crossings)
-   * - M3
-     - ``make model-records`` at commit f294dec: the model bench at the three corners on the
-       drawn pseudo-resistors and switch block, the model's long records below
-   * - Y2
-     - the ``make plots`` runs at commit 381b946 (the ``ac``, ``stability``, ``wake`` and
-       ``channel`` benches at tt) and the plot script at commit d4c0a1a, the figures below
-   * - Q1
-     - ``signoff sim`` of the ``model`` bench at tt_27C_1v80 on a copy of commit 7e3618d with
-       the planted bias fault applied
-   * - R4
-     - ``.ci/run`` from a clean clone with an empty HOME at commit 7e3618d: ``signoff run
-       signoff/zapcap.toml``, then ``signoff run`` of the four drawn blocks' configurations on
-       the same clone. Every row of the channel was met. The channel's verdict was SIGNOFF
-       FAIL for one item alone: its pending list still held ``steady_gmin_move``, which the
-       run met (1.70 mV against 2), so signoff asked for that row to be removed. It was
-       removed in the next commit. The four blocks read SIGNOFF PASS.
+and raises READY 1.63 ms after EN. A window detector on OUT and a RESTORE pin let the
+sequencer restore the channel after an electrode-motion step, in about 2 ms and without EN
+(Restore).
 
 Every channel bench simulates the op-amp, the array, the pseudo-resistors and the switch
-block from their Magic extractions, and the bias and the seven switch-driver inverters from
-their schematics with junction areas and estimated wire loads. Because of those two, signoff
-labels such a figure "on the schematic"; this sheet calls it "extracted core".
+block from their Magic extractions, and the bias, the window detector and the seven
+switch-driver inverters from their schematics with junction areas and estimated wire loads.
+Because of those, signoff labels such a figure "on the schematic"; this sheet calls it
+"extracted core". The runs named in the tables are listed at the end.
 
 Ports
 -----
@@ -110,9 +54,16 @@ Ports
    * - SETTLE_COUNT[3:0]
      - input
      - extra fast-settle cycles, 0 to 15
+   * - RESTORE
+     - input
+     - host request for a restore, asynchronous, at least two CLK periods high (Restore)
    * - READY
      - output
-     - high once OUT is valid
+     - high once OUT is valid, low while a restore runs or OUT is held outside the window
+   * - OUT_HIGH, OUT_LOW
+     - analog top to sequencer
+     - window detector outputs, OUT above or below VREF +/- 0.222 VDDA; nets between the
+       analog blocks and the sequencer, not pins of the macro
 
 Operating conditions
 --------------------
@@ -206,13 +157,228 @@ be up whenever VDDA is.
      - 1
 
 The sequencer's outputs are low-active flops, all reset to zero by EN low, so OFF is the
-state that every flop, and ngspice's Verilated model, starts in. State codes 5 to 7, and
-any count that its state never holds (BIAS above 3, SETTLE above 38, WAIT above 7, READY
-or OFF above 0), return to OFF on the next clock, and the sequence starts again from BIAS
+state that every flop, and ngspice's Verilated model, starts in. State codes that the
+sequence never holds (7 and 9 to 15), and any count that its state never holds (BIAS above
+3, SETTLE above 38, WAIT above 7, READY or OFF above 0), return to OFF on the next clock, and the sequence starts again from BIAS
 if EN is still high. An upset can therefore never stretch the wake-up past 2 ms. Kit
 inverters (sky130_fd_sc_hd__inv_1) turn each control into the levels the switches need: one
 inverter drives both fast-settle gates, and a seventh, after it, drives the switches' well
 drivers.
+
+Restore
+-------
+
+The pseudo-resistors put the high-pass corner at millihertz or below except at 85 C, so an
+electrode-motion step would leave OUT far from VREF for minutes. After a 10 mV step at tt,
+OUT sits near 500 mV from VREF and needs at least ten minutes to come back within 5 mV. A
+restore recloses S+ and S- for a short SETTLE and WAIT, exactly as at wake-up but without
+BIAS, so the op-amp follows VREF again and its offset is stored again on Cin-. It starts in
+two ways: on its own, when OUT stays outside a window around VREF, and on a request from the
+host on the RESTORE pin.
+
+Window detector
+~~~~~~~~~~~~~~~
+
+``zapcap_window`` compares OUT with two taps of one res_high_po string from VDDA to VSS,
+18 equal units of W0.35/L650 (634 kohm each), with the upper tap 13 units and the lower tap
+5 units above VSS. VREF is mid-rail, so the window is VREF +/- 0.222 VDDA: +/-400 mV at
+1.8 V, +/-360 mV at 1.62 V and +/-440 mV at 1.98 V. A 5 mV R wave on the 50 Hz residue
+reaches about 260 mV at OUT and stays inside, while a 10 mV electrode step moves OUT by
+about 490 mV and leaves the window at every supply.
+
+The upper comparator has an nfet_01v8 pair (W4/L1) under pfet_01v8_lvt loads, and the lower
+one a pfet_01v8_lvt pair in its own well under nfet loads, so that both keep their headroom
+at ss, -20 C and 1.62 V. Each is followed by current-starved inverters (sources of W1/L16),
+so a slow OUT that sits on a threshold costs tens of nanoamps and not the tens of microamps
+of a plain inverter. The tails copy about 31 nA each from a second mirror output of the
+bias (IBIAS_WINDOW, 63 nA at tt). In power-down a pfet in series cuts the string, the tails
+are off with the bias, and eleven small clamps tie every inner node to a rail, so both
+outputs are low and nothing floats.
+
+.. list-table:: Window detector (``window`` bench, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Upper threshold, OUT from VREF (mV)
+     - {wh_tt}
+     - {wh_ss}
+     - {wh_ff}
+     - 330 to 470
+   * - Lower threshold, OUT from VREF (mV)
+     - {wl_tt}
+     - {wl_ss}
+     - {wl_ff}
+     - -470 to -330
+   * - VDDA current, OUT at VREF (nA)
+     - {wa_tt}
+     - {wa_ss}
+     - {wa_ff}
+     - at most 500
+   * - VDDA current, OUT on a threshold (nA)
+     - {wt_tt}
+     - {wt_ss}
+     - {wt_ff}
+     - at most 1000
+   * - VDDA current in power-down, entered with OUT on a threshold (nA)
+     - {wp_tt}
+     - {wp_ss}
+     - {wp_ff}
+     - at most 5
+
+The currents are the block's own. The bias's window leg adds 63 nA at tt (48 at ss, 82 at
+ff), and both count in the channel's ``active_current`` and ``powerdown_current`` rows.
+The comparators have no designed hysteresis. The 3 to 4 mV between the rising and falling
+trip points in the bench is their delay at the bench's 0.25 mV/us ramp, and a slow crossing
+trips within 1.5 mV of its tap. A noisy OUT that rests on a threshold can therefore make an
+output chatter, which the sequencer's 32-cycle count absorbs.
+
+Sequencer states for the restore
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OUT_HIGH, OUT_LOW and RESTORE each pass through a two-flop synchroniser on CLK. The
+restore adds three states to the sequence of Operation:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State (code)
+     - Cycles
+     - PD_B
+     - PARK_B
+     - SETTLE_B
+     - READY
+   * - RESTORE_SETTLE (5)
+     - 24 + SETTLE_COUNT
+     - 1
+     - 1
+     - 0
+     - 0
+   * - RESTORE_WAIT (6)
+     - 8
+     - 1
+     - 1
+     - 1
+     - 0
+   * - HOLDING (8)
+     - until OUT is inside the window for 32 cycles, or a host restore
+     - 1
+     - 1
+     - 1
+     - 0
+
+The state is four bits wide. Codes 7 and 9 to 15 are never held and return to OFF on the
+next clock, like every count that its state never holds.
+
+- Automatic restore. In READY a counter counts consecutive cycles with OUT_HIGH or OUT_LOW
+  asserted. After 32 of them (0.98 ms) a restore starts, if the trigger is armed, and the
+  trigger is disarmed. One cycle inside the window clears the count.
+- Re-arming. The trigger is armed at the end of a wake-up and of a host restore, and once OUT
+  has stayed inside the window for 512 consecutive cycles (15.6 ms). A channel whose OUT
+  cannot come back therefore does not restore back to back.
+- Holding. When OUT has been outside for 32 cycles and the trigger is disarmed, the
+  sequencer enters HOLDING. The switches stay as in READY, but READY is low, so the host
+  sees that OUT is not valid. It returns to READY after 32 cycles inside the window.
+- Host restore. A rising edge of the synchronised RESTORE starts a restore from READY or
+  HOLDING on the third CLK edge after RESTORE rises. An edge during BIAS, SETTLE or
+  RESTORE_SETTLE is dropped, because the settle in progress already does what it asks. An
+  edge during WAIT or RESTORE_WAIT, when the switches are already open, is kept and starts a
+  restore in place of READY. If a host edge and the automatic trigger fall in the same
+  cycle, the host's request is taken and re-arms the trigger.
+
+A restore after a step, with SETTLE_COUNT at 0::
+
+    step            |
+    OUT    ---------/''''''''''''''''''''''''\___________________________
+    OUT_HIGH _______/''''''''''''''''''''''''\___________________________
+    READY  ''''''''''''''''''''''''''\______________________/''''''''''''
+    SETTLE_B ''''''''''''''''''''''''\______________/''''''''''''''''''''
+                    |<- 2 + 32 cycles ->|<- 24 cycles ->|<- 8 ->|
+                    |<------------------ 2.1 ms ------------------>|
+
+Using RESTORE
+~~~~~~~~~~~~~
+
+RESTORE is asynchronous. A pulse must last at least two CLK periods (61.04 us), so that it
+always contains a rising CLK edge with half a period to spare on each side. A shorter pulse
+can be missed. Holding RESTORE high starts one restore only. Another one needs RESTORE to
+fall and rise again, and while it is held the automatic trigger keeps working. READY falls
+on the third CLK edge after RESTORE rises and rises again 32 + SETTLE_COUNT cycles later,
+about 1 ms with SETTLE_COUNT at 0. The host should discard the data while READY is low.
+
+The host needs RESTORE for a disturbance that stays inside the window, for example a 5 mV
+step that leaves OUT 250 mV from VREF, and after HOLDING when it knows the input is back.
+A restore stores the common mode of that instant on Cin+ and Cin-, so OUT carries a little
+of it as an offset afterwards, as after a wake-up.
+
+Recovery
+~~~~~~~~
+
+.. list-table:: Restore rows (every corner unless named)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - ``recovery_time``: +/-10 mV step 10 ms after READY and again 50 ms later, RESTORE low,
+       from each step to 1 ms after READY returns (ms)
+     - at most 10
+     - {rt_tt}
+     - {rt_ss}
+     - {rt_ff}
+   * - ``recovery_settled``: OUT from VREF over that 1 ms (mV)
+     - at most 5
+     - {rs_tt}
+     - {rs_ss}
+     - {rs_ff}
+   * - ``host_restore_time``: +/-5 mV step inside the window, then one 61 us RESTORE pulse
+       starting on a CLK edge or half a period after it (ms)
+     - at most 10
+     - {ht_tt}
+     - {ht_ss}
+     - {ht_ff}
+   * - ``host_restore_settled`` (mV)
+     - at most 5
+     - {hs_tt}
+     - {hs_ss}
+     - {hs_ff}
+   * - ``restore_offset``: OUT from VREF 1 ms after READY returns, 30 samples at tt (mV)
+     - -8 to 8
+     - {ro_tt}
+     -
+     -
+   * - ``no_false_restore_channel``, ``no_false_window_channel``: restores and window
+       assertions in the channel bench
+     - 0
+     - {nc_tt}
+     - {nc_ss}
+     - {nc_ff}
+   * - ``no_false_restore_rwave``: window assertions under R waves of 4 and 5 mV of each sign
+       on the common mode
+     - 0
+     - {nr_tt}
+     - {nr_ss}
+     - {nr_ff}
+   * - ``no_false_restore_tone``: window assertions over 2 s of a 2 and a 5 mVpp 100 Hz
+       tone on the common mode, ff_85C_1v98
+     - 0
+     -
+     -
+     - {nt_ff}
+   * - ``tone_mean_shift``: OUT's mean from VREF after those 2 s (mV, printed)
+     - none
+     -
+     -
+     - {ts_ff}
+
+The runs of seconds (R waves and tones) drive the switch controls from sources with 5 ns
+edges and judge the window detector's outputs, because a co-simulated clock over 2 s would
+take most of CI's time. The recovery and host-restore runs keep the sequencer in the loop.
 
 Op-amp
 ------
