@@ -87,9 +87,10 @@ echo "xn_from_out_mv = $&xn_from_out_mv"
 
 * Rest point of XP and XN
 * With the hold open and gmin at 1e-19, as in the steady bench, the devices' own currents
-* set XP and XN. ngspice may reach this point only by its transient fallback, so the figures
-* go to rest_point.txt and operating_point.py prints them only if the section between the
-* markers converged. The hold and gmin are put back before the analyses below.
+* set XP and XN. The point is solved again with abstol and gmin ten times lower, and its
+* figures go to rest_point.txt only where they hold within 0.5 mV. ngspice may reach either
+* point only by its transient fallback, so operating_point.py prints them only if the section
+* between the markers converged. The hold and gmin are put back before the analyses below.
 echo "rest point: begin"
 alter rhold_xp = 1e30
 alter rhold_xn = 1e30
@@ -99,15 +100,17 @@ let rest_xp_from_vref_mv = 1000 * (v(xdut.xchannel.XP) - v(VREF))
 let rest_xn_from_out_mv = 1000 * (v(xdut.xchannel.XN) - v(OUT))
 set rest_xp_first = "$&rest_xp_from_vref_mv"
 set rest_xn_first = "$&rest_xn_from_out_mv"
-echo "rest_xp_from_vref_mv $&rest_xp_from_vref_mv" > rest_point.txt
-echo "rest_xn_from_out_mv $&rest_xn_from_out_mv" >> rest_point.txt
-option gmin=1e-20 abstol=1e-13 reltol=1e-4
+option gmin=1e-20 abstol=1e-13
 op
 let rest_xp_low_tolerance = 1000 * (v(xdut.xchannel.XP) - v(VREF))
 let rest_xn_low_tolerance = 1000 * (v(xdut.xchannel.XN) - v(OUT))
 let rest_resolution_mv = max(abs(rest_xp_low_tolerance - $rest_xp_first), abs(rest_xn_low_tolerance - $rest_xn_first))
-echo "rest_resolution_mv $&rest_resolution_mv" >> rest_point.txt
-option abstol=1e-12 reltol=1e-3
+echo "rest_resolution_mv $&rest_resolution_mv" > rest_point.txt
+if rest_resolution_mv le 0.5
+  echo "rest_xp_from_vref_mv $rest_xp_first" >> rest_point.txt
+  echo "rest_xn_from_out_mv $rest_xn_first" >> rest_point.txt
+end
+option abstol=1e-12
 option gmin=1e-15
 if $hold_state = 1
   alter rhold_xp = 1

@@ -16,9 +16,9 @@ C {opin.sym} -900 -730 0 0 {name=p8 lab=OUT_LOW}
 T {Threshold string
 MSW (W1/L0.5) cuts the string in power-down. Its on-resistance (about
 10 kohm at tt) is below 0.1% of the string's.
-R1 to R18 are equal W0.35/L650 units of about 634 kohm (11.4 Mohm in
-all, about 158 nA at tt). TAP_HIGH has 13 units below it and TAP_LOW 5,
-so the taps sit at VREF +/- 0.222 VDDA whatever the sheet resistance.
+R1 to R16 are equal W0.35/L650 units of about 634 kohm (10.1 Mohm in
+all, about 178 nA at tt). TAP_HIGH has 11 units below it and TAP_LOW 5,
+so the taps sit at VREF +/- 0.1875 VDDA whatever the sheet resistance.
 In power-down every tap falls to VSS through the string.} -900 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -420 0 0 {name=MSW W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -680 -450 0 1 {name=l1 sig_type=std_logic lab=VDDA}
@@ -60,27 +60,21 @@ C {lab_pin.sym} -700 420 0 0 {name=l15 sig_type=std_logic lab=VSS}
 N -680 450 -680 470 {}
 C {sky130_fd_pr/res_high_po.sym} -680 500 0 0 {name=R11 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -700 500 0 0 {name=l16 sig_type=std_logic lab=VSS}
-N -680 530 -680 550 {}
-C {sky130_fd_pr/res_high_po.sym} -680 580 0 0 {name=R12 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -700 580 0 0 {name=l17 sig_type=std_logic lab=VSS}
-N -680 610 -680 630 {}
-C {sky130_fd_pr/res_high_po.sym} -680 660 0 0 {name=R13 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -700 660 0 0 {name=l18 sig_type=std_logic lab=VSS}
-N -680 690 -680 710 {lab=TAP_LOW}
+N -680 530 -680 710 {lab=TAP_LOW}
 C {lab_pin.sym} -680 700 0 1 {name=l19 sig_type=std_logic lab=TAP_LOW}
-C {sky130_fd_pr/res_high_po.sym} -680 740 0 0 {name=R14 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -680 740 0 0 {name=R12 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -700 740 0 0 {name=l20 sig_type=std_logic lab=VSS}
 N -680 770 -680 790 {}
-C {sky130_fd_pr/res_high_po.sym} -680 820 0 0 {name=R15 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -680 820 0 0 {name=R13 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -700 820 0 0 {name=l21 sig_type=std_logic lab=VSS}
 N -680 850 -680 870 {}
-C {sky130_fd_pr/res_high_po.sym} -680 900 0 0 {name=R16 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -680 900 0 0 {name=R14 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -700 900 0 0 {name=l22 sig_type=std_logic lab=VSS}
 N -680 930 -680 950 {}
-C {sky130_fd_pr/res_high_po.sym} -680 980 0 0 {name=R17 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -680 980 0 0 {name=R15 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -700 980 0 0 {name=l23 sig_type=std_logic lab=VSS}
 N -680 1010 -680 1030 {}
-C {sky130_fd_pr/res_high_po.sym} -680 1060 0 0 {name=R18 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -680 1060 0 0 {name=R16 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -700 1060 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -680 1090 0 1 {name=l25 sig_type=std_logic lab=VSS}
 T {Bias
