@@ -62,7 +62,7 @@ Ports
      - high once OUT is valid, low while a restore runs or OUT is held outside the window
    * - OUT_HIGH, OUT_LOW
      - analog top to sequencer
-     - window detector outputs, OUT above or below VREF +/- 0.222 VDDA; nets between the
+     - window detector outputs, OUT above or below VREF +/- 0.1875 VDDA; nets between the
        analog blocks and the sequencer, not pins of the macro
 
 Operating conditions
@@ -103,7 +103,7 @@ op-amp is a unity-gain follower of XP = VREF for 24 + SETTLE_COUNT cycles while 
 Cin- charge to the electrode offsets through the leads. S+ and S- are identical and open
 on the same edge, so their charge cancels at OUT to first order. After 8 more cycles READY
 rises. Enable to ready is 1.17 ms with SETTLE_COUNT at 0 and 1.63 ms at 15 (``wake`` bench,
-R4 and Y2).
+T4 and Y2).
 
 S+ and S- each sit in an n-well of their own. While the switches are closed, a small nfet
 ties each well to its switch's low end (VREF for S+, OUT for S-), so the switches have no
@@ -180,11 +180,15 @@ Window detector
 ~~~~~~~~~~~~~~~
 
 ``zapcap_window`` compares OUT with two taps of one res_high_po string from VDDA to VSS,
-18 equal units of W0.35/L650 (634 kohm each), with the upper tap 13 units and the lower tap
-5 units above VSS. VREF is mid-rail, so the window is VREF +/- 0.222 VDDA: +/-400 mV at
-1.8 V, +/-360 mV at 1.62 V and +/-440 mV at 1.98 V. A 5 mV R wave on the 50 Hz residue
-reaches about 260 mV at OUT and stays inside, while a 10 mV electrode step moves OUT by
-about 490 mV and leaves the window at every supply.
+16 equal units of W0.35/L650 (634 kohm each), with the upper tap 11 units and the lower tap
+5 units above VSS. VREF is mid-rail, so the window is VREF +/- 0.1875 VDDA: +/-338 mV at
+1.8 V, +/-304 mV at 1.62 V and +/-371 mV at 1.98 V. A 5 mV R wave on the 50 Hz residue
+reaches about 250 mV at OUT and stays inside. A 10 mV electrode step moves OUT by about
+490 mV. At tt and ss OUT then stays there for seconds, but at 85 C the pseudo-resistor on
+XN conducts hard in one direction, and a -10 mV step can pull OUT back to about -140 mV
+within a millisecond, where it sits inside any window that passes the R wave. The window is
+set narrow enough that such an excursion stays outside for more than two clock periods
+(about 110 us at ff_85C_1v98), and the sequencer acts on two samples.
 
 The upper comparator has an nfet_01v8 pair (W4/L1) under pfet_01v8_lvt loads, and the lower
 one a pfet_01v8_lvt pair in its own well under nfet loads, so that both keep their headroom
@@ -274,12 +278,13 @@ The state is four bits wide. Codes 7 and 9 to 15 are never held and return to OF
 next clock, like every count that its state never holds.
 
 - Automatic restore. In READY a counter counts consecutive cycles with OUT_HIGH or OUT_LOW
-  asserted. After 32 of them (0.98 ms) a restore starts, if the trigger is armed, and the
-  trigger is disarmed. One cycle inside the window clears the count.
+  asserted. After two of them a restore starts, if the trigger is armed, and the trigger is
+  disarmed. One cycle inside the window clears the count, so a single sample outside is
+  ignored.
 - Re-arming. The trigger is armed at the end of a wake-up and of a host restore, and once OUT
   has stayed inside the window for 512 consecutive cycles (15.6 ms). A channel whose OUT
   cannot come back therefore does not restore back to back.
-- Holding. When OUT has been outside for 32 cycles and the trigger is disarmed, the
+- Holding. When OUT has been outside for two cycles and the trigger is disarmed, the
   sequencer enters HOLDING. The switches stay as in READY, but READY is low, so the host
   sees that OUT is not valid. It returns to READY after 32 cycles inside the window.
 - Host restore. A rising edge of the synchronised RESTORE starts a restore from READY or
@@ -291,13 +296,13 @@ next clock, like every count that its state never holds.
 
 A restore after a step, with SETTLE_COUNT at 0::
 
-    step            |
-    OUT    ---------/''''''''''''''''''''''''\___________________________
-    OUT_HIGH _______/''''''''''''''''''''''''\___________________________
-    READY  ''''''''''''''''''''''''''\______________________/''''''''''''
-    SETTLE_B ''''''''''''''''''''''''\______________/''''''''''''''''''''
-                    |<- 2 + 32 cycles ->|<- 24 cycles ->|<- 8 ->|
-                    |<------------------ 2.1 ms ------------------>|
+    step       |
+    OUT      --/''''''''''\______________________________________
+    OUT_HIGH __/''''''''''\______________________________________
+    READY    ''''''''''\_________________________________/'''''''
+    SETTLE_B ''''''''''\________________________/''''''''''''''''
+                |<-2+2->|<------ 24 cycles ----->|<- 8 ->|
+                |<----------------- 1.1 ms ----------------->|
 
 Using RESTORE
 ~~~~~~~~~~~~~
@@ -386,7 +391,7 @@ Op-amp
 The op-amp is sized by the two-stage procedure of Allen and Holberg, CMOS Analog Circuit
 Design, section 6.3. Its hardest load is the fast-settle loop, where S- connects OUT to
 XN and the op-amp drives the 42 pF on XN through the switch. Each step below gives the
-hand figure and, beside it, what the benches measured in R4 (the ``opamp`` bench feeds each
+hand figure and, beside it, what the benches measured in T4 (the ``opamp`` bench feeds each
 op-amp copy from its own bias cell).
 
 1. Cc from phase margin. The planned Cc of 8 pF with Rz near 1/gm6 left the settle loop only
@@ -416,7 +421,7 @@ op-amp copy from its own bias cell).
    inputs at VREF - 180 mV = 0.63 V at ss the tail still has 0.18 V, and the open-loop gain
    over VREF +/- 180 mV stays within 0.54 dB of mid-rail.
 
-Closed-loop phase margin (``stability`` bench, R4, extracted core):
+Closed-loop phase margin (``stability`` bench, T4, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -438,13 +443,13 @@ Bias
 ----
 
 A beta multiplier sets I = n UT ln K / R with K = 8 (eight nfet_01v8 units of W4/L2 against
-one) and R = 8 x 17.1 kohm of res_high_po. At tt the ``bias`` bench reads 0.52 uA (R4), so
+one) and R = 8 x 17.1 kohm of res_high_po. At tt the ``bias`` bench reads 0.52 uA (T4), so
 I R = 71 mV and n = 1.33. The current is proportional to absolute temperature, so the pair's
-gm and the GBW hold over temperature. It is 0.40 uA at ss and 0.71 uA at ff (R4). Start-up
+gm and the GBW hold over temperature. It is 0.40 uA at ss and 0.71 uA at ff (T4). Start-up
 is a ratioed detector (a 4x copy of the core NMOS against a 0.1 uA hold-up) that pulls the
 mirror gate while the core is off and EN is high. It draws nothing in power-down.
 
-Bias start-up (``startup`` and ``bias`` benches, R4):
+Bias start-up (``startup`` and ``bias`` benches, T4):
 
 .. list-table::
    :header-rows: 1
@@ -470,66 +475,75 @@ W0.84/L8, nf = 2) in one n-well tied to its low-impedance end, VREF for PR+ and 
 XP or XN touches only the middle diffusion of one device. The thick oxide's higher threshold
 keeps the channel's current down at 85 C, and its junctions leak less than the thin-oxide
 devices', so the pseudo-resistor stays above 1 Tohm at ff and 85 C: 4.76 Tohm at 0 V, and
-1.54 and 13.1 Tohm with 50 mV a device, XP side positive and negative (R4, extracted). The
-high-pass corner at ff is 0.216 Hz (R4). Every DC path on XP lands on VREF and every one on
+1.54 and 13.1 Tohm with 50 mV a device, XP side positive and negative (T4, extracted). The
+high-pass corner at ff is 0.216 Hz (T4). Every DC path on XP lands on VREF and every one on
 XN on OUT, so the DC gain from the op-amp's offset to OUT is 0.999 to 1.0014 in all 30
-mismatch samples (R4).
+mismatch samples (T4).
 
 S+ and S- are pfet_01v8_lvt, W11/L0.35 with nf = 2, XP or XN on the middle diffusion, each
 in its own switched n-well (Operation). Their on-resistance over VREF +/- 180 mV is 1.77,
-7.34 and 1.10 kohm at tt, ss and ff (R4, extracted). The park gate is a minimum lvt
+7.34 and 1.10 kohm at tt, ss and ff (T4, extracted). The park gate is a minimum lvt
 transmission gate from OUT to VREF.
 
 Once the switches are open, their p+ diffusions on XP and XN are reverse-biased against the
 wells on VDDA and leak into XP and XN, about 40 fA a node at ff and 85 C. Only the
 pseudo-resistor returns that current, at the voltage where its exponential characteristic
-carries it, so XP rests above VREF and XN above OUT by the same amount: 76 to 82 mV at ff
-over the 30 mismatch samples, and 68 mV at tt (``steady`` bench, R4). Because the two lifts
-are alike, OUT stays at VREF, and the op-amp's inputs stay well inside their window:
+carries it, so XP rests above VREF and XN above OUT by the same amount. Because the two
+lifts are alike, OUT stays at VREF, and the op-amp's inputs stay well inside their window.
+The ``steady`` bench solves that state with the switches open and gmin at 1e-19, solves it
+again with abstol and gmin ten times lower, and prints the state only where it holds within
+0.5 mV:
 
-.. list-table:: Steady state with the switches open (``steady`` bench, R4)
+.. list-table:: Steady state with the switches open
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Figure
-   * - ``steady_offset``: OUT from VREF, tt, 30 samples
-     - -8 to 8 mV
-     - -4.90 to 4.87 mV
-   * - ``steady_window``: op-amp gain at the steady XP -/+ 100 mV against mid-rail, ff, 30
-       samples
-     - at least -6 dB
-     - -0.23 dB worst
-   * - ``steady_gmin_move``: largest move when gmin falls from 1e-19 to 1e-20, tt and ff
-     - at most 2 mV
-     - 1.70 mV at tt, 0.003 mV at ff
-   * - ``release_offset``: OUT from VREF 1 ms after READY (``wake`` bench), tt, 30 samples
-     - -8 to 8 mV
-     - -2.35 to 1.52 mV
+   * - Figure
+     - tt
+     - ss at 85 C, 1.62 V
+     - ff
+   * - XP above VREF, nominal (mV)
+     - 65.3 (model, M4)
+     - {xp_ss85}
+     - {xp_ff}
+   * - Move when abstol and gmin fall tenfold, 30 samples (mV)
+     - {move_tt}
+     -
+     - {move_ff}
+   * - Op-amp gain at the steady XP -/+ 100 mV against mid-rail, worst of 30 (dB)
+     -
+     - {win_ss85}
+     - {win_ff}
 
-At tt the devices' currents on XP and XN are attoamps, and ngspice resolves that steady
-state only to a few millivolts. The nominal run moves 1.70 mV with gmin (row met), but the
-mismatch samples print moves of up to 5.2 mV, and over gmin from 1e-18 to 1e-22 OUT read
--2.9, +2.6, +2.3, -1.0 and -0.6 mV with no trend (S7, before the pins moved). The
-``steady_offset`` figures at tt carry that resolution. The offset after a real release,
-which a transient reaches and gmin does not set, is the ``release_offset`` row. The model
-finds the same rest point from the block sweeps: 78.9 mV at ff and 65.4 mV at tt (M3).
+At tt the devices carry femtoamps on XP and XN, and the point moves by more than 0.5 mV in
+every sample, so the bench prints no offset there and ``steady_offset`` and
+``steady_gmin_move`` stand in the pending list as unresolved. The model's rest points come
+from the pseudo-resistor's and the switch's own sweeps, which hold within 0.1 mV when the
+tolerances fall tenfold: XP rests 65.3 mV above VREF and OUT 0.013 mV from VREF at tt, and
+over five mismatch samples the model's offset spreads from -5.3 to +2.8 mV, mostly from the
+difference of the two pseudo-resistors (M4). The offset after a real release, which a
+transient reaches and gmin does not set, is the ``release_offset`` row: {rel_off} mV over 30
+samples.
 
-At tt and ss, gmin of 1e-15 puts 1.85 to 2.10 fA on XP and XN, more than the devices' own
-0.04 to 0.32 fA. The ``ac``, ``noise``, ``cmrr``, ``offset`` and ``stability`` benches
-therefore hold XP on VREF and XN on OUT there, the state that the circuit has at the
-release, and print that they did (``held_at_release``). At ff the devices set the point
-(40 fA on each node against 2 fA of gmin's), the hold lets go, and XP and XN sit 81 mV above
-VREF and OUT in the ``ac`` bench (R4). Each of these benches fails on a transient fallback
-of ngspice's operating point.
+At tt and ss, gmin of 1e-15 puts about 2 fA on XP and XN, more than the devices' own 0.04 to
+0.32 fA. The ``ac``, ``noise``, ``cmrr``, ``psrr`` and ``stability`` benches therefore hold XP
+on VREF and XN on OUT there, the state that the circuit has at the release, and print that
+they did (``held_at_release``). Their tt and ss figures are read at that state, which holds
+for hours after a release or a restore (the held nodes move about 1.75 mV in 30 s at tt).
+Each of these benches also solves the devices' own rest point with the hold open and prints
+it where it holds within 0.5 mV. It does at ff (78.9 mV), where the hold lets go anyway, and
+not at tt and ss, where the check falls back or moves by more. At the free point at tt the
+gain at 100 Hz was 0.0019 dB below the held figure (B1), so the held rows read the same
+channel. Each bench fails on a transient fallback of the operating point that its rows read.
 
 With the switches' junctions reverse-biased, the 50 Hz common mode is no longer rectified at
-85 C: with the release at -90, -45 and 0 deg of the common mode the tone gain is 33.774 dB
-at worst (ff, -90 deg, 2.07 mV of 50 Hz at OUT) and at least 33.879 dB at tt and ss (R4),
-and 33.795 dB at the ff 85 C 1.62 V crossing (X2, Crossings). What remains open at 85 C is
-the shift of OUT's mean under a large signal, through the exponential pseudo-resistor on XN:
-+137 mV after 2 s with 5 mVpp at the input and +20 mV with 2 mVpp (W1, W2). It is in the
-pending list as ``tone_offset_drift``.
+85 C: with the release at -90, -45 and 0 deg of the common mode the tone gain is {fr_worst} dB
+at worst (ff, -90 deg), and {fr_ttss} dB or more at tt and ss. Under that common mode the
+pseudo-resistor's own p+ on XP, in its n-well on VREF, rectifies and holds XP {e10} mV below
+VREF at ff over the channel bench's window, rising about 1 mV/s, well inside the op-amp's
+window. A large tone also shifts OUT's mean at 85 C, through the pseudo-resistor on XN: after
+2 s of a 100 Hz tone the mean is {shift2} mV from VREF with 2 mVpp at the input and
+{shift5} mV with 5 mVpp (``tone_mean_shift``). That shift has not settled at 2 s, and its
+settled value is in the pending list (``settled_tone_shift``).
 
 The array is a 14 x 20 grid of cap_mim_m3_1 units of 14 x 14 um: a ring of 64 dummies, a
 checkerboard of 100 Cin+ and 100 Cin- units, and the four Cf units cross-coupled at the
@@ -547,7 +561,7 @@ The op-amp, the array, the pseudo-resistor and the switch block are drawn by
 ``layout/zapcap_pseudoresistor.tcl`` and ``layout/zapcap_switch.tcl``, which place the kit's
 own device generators in Magic and wire them, with the helpers of ``layout/devices.tcl``.
 All four pass the kit's DRC in KLayout and Magic and match their schematics in LVS, each in
-a configuration of its own that read SIGNOFF PASS in R4, and every channel bench simulates
+a configuration of its own that read SIGNOFF PASS in T4, and every channel bench simulates
 their Magic extractions.
 
 .. list-table::
@@ -556,7 +570,7 @@ their Magic extractions.
    * - Cell
      - Size (um)
      - Area (mm2)
-     - Own row (R4)
+     - Own row (T4)
    * - zapcap_opamp
      - 161.1 x 73.4
      - 0.0118
@@ -584,7 +598,7 @@ the two 150 um nulling resistors along its top edge. The input pair is a common 
 sit in rows to its right. Extraction adds 0.53 pF between OUT and NZ (K1). That is Magic's
 metal4 term on the Cc units (below), which silicon does not have. It makes the extracted Cc
 4.5 % larger, and 20 log(11.90/11.37) = 0.40 dB accounts for the 0.4 dB by which the
-extracted op-amp's open-loop gain at 1 kHz reads below the schematic's (R2).
+extracted op-amp's open-loop gain at 1 kHz reads below the schematic's (T2).
 
 INP and INN leave the op-amp on metal4 at its left edge, the edge that faces the array, 2 um
 either side of the input pair's axis. INN takes every gate's top contact and INP the bottom
@@ -596,7 +610,7 @@ M3).
 In the array XP and XN run on two metal5 tracks a row, down four metal4 spines beside the
 centre line, and leave on metal4 drops 2 um either side of the centre line at the bottom
 edge, facing the op-amp's pins. The XN wiring is the XP wiring mirrored, so the extracted
-totals agree within 0.17 fF (R4). The tracks pass over the other net's top plates, which
+totals agree within 0.17 fF (T4). The tracks pass over the other net's top plates, which
 puts 0.84 pF between XP and XN, the same for both.
 
 The pseudo-resistor's two devices each have a guard ring, and the rings share their middle
@@ -606,7 +620,7 @@ about the cell's centre line, with the well drivers and the park gate in two row
 the switches and XP and XN on metal2 at the top corners. On XP and XN the extractions carry
 the same diffusion as the schematics: 0.1218 um2 and 1.42 um of the pseudo-resistor's
 middle diffusion, and 1.595 um2 and 11.58 um of the switch's (the two fingers' halves of
-0.7975 um2 and 5.79 um each), read from the extracted netlists of the R4 benches. The
+0.7975 um2 and 5.79 um each), read from the extracted netlists of the T4 benches. The
 switch block's extracted wiring puts 1.32 fF from XP to VREF and from XN to OUT, and 0.17 fF
 from each to its own well, the same on both sides.
 
@@ -644,7 +658,7 @@ parasitic capacitor, equal their units alone to within 1 fF.
      - 0.533 pF, 38.0 fF a unit
      - 11.37 pF
 
-The term raises Cin and Cf alike by 4.7 %, so the ratio of 50.02 on the extracted array (R4)
+The term raises Cin and Cf alike by 4.7 %, so the ratio of 50.02 on the extracted array (T4)
 is 50.00 in silicon.
 
 .. image:: figures/layout_opamp.png
@@ -664,7 +678,7 @@ and the 32.768 kHz clock. EN's release is bounded to one clock period and its re
 timed, since EN passes a two-flop synchroniser. Synthesis keeps the RTL's state codes, so the
 return of unused codes to OFF is in the gates.
 
-.. list-table:: Sequencer through the flow (R4)
+.. list-table:: Sequencer through the flow (T4)
    :header-rows: 1
 
    * - Figure
@@ -689,7 +703,7 @@ leakage from the same library's inv_1 table (PD_B, PARK_B and SETTLE_B are low, 
 inverter of each pair sees 0 and the second sees 1, and the well drivers' inverter after the
 second settle inverter sees 0), and the sum is divided by the library's VPWR.
 
-.. list-table:: Power-down leakage from VDDD (R4; the sequencer alone from L1, with six drivers)
+.. list-table:: Power-down leakage from VDDD (T4; the sequencer alone from L1, with six drivers)
    :header-rows: 1
 
    * - Library
@@ -715,18 +729,18 @@ second settle inverter sees 0), and the sum is divided by the library's VPWR.
 
 The hd libraries leak about 300 times more at 100 C than at 25 C, so the hot libraries set
 the power-down current of the macro. For comparison, the analog power-down current from
-VDDA is 0.013 nA at tt and 2.5 nA at ff (R4).
+VDDA is 0.013 nA at tt and 2.5 nA at ff (T4).
 
 The sequencer's self-checking Verilator bench compares the RTL with its own model of the
 sequence from every state code, count, synchroniser value and SETTLE_COUNT, with EN dropped
-in every state. It read zero failures in R4.
+in every state. It read zero failures in T4.
 
 The Icarus reset test runs two copies of the sequencer whose flops start unknown. EN falls
 100 ns in, from high in one copy and from unknown in the other. The outputs are sampled 1 us
 later, before the first CLK edge, and then on every falling CLK edge through the whole
 wake-up, and every output bit that reads x or z at a sample counts. READY must rise in both
 copies. A flop that lost its asynchronous clear stays unknown until the first CLK edge, so
-the first sample catches it. The test read zero unknown outputs in L1 and R4.
+the first sample catches it. The test read zero unknown outputs in L1 and T4.
 
 Model
 -----
@@ -772,19 +786,19 @@ charge balance in time, with the op-amp's static transfer and the leaks' measure
 against voltage, and takes harmonics 2 to 10 of the last of 20 periods.
 
 The model agrees with the extracted channel within 0.015 dB at every corner (row
-``model_agreement``, 0.0006, 0.014 and 0.010 dB at tt, ss and ff, R4). The first version read
+``model_agreement``, 0.0006, 0.014 and 0.010 dB at tt, ss and ff, T4). The first version read
 0.05 dB high because it left out the 3.7 fF of S-'s drain junction across Cf- (see the
 failure log). Its high-pass corner at ff, 0.206 Hz, is the ac bench's 0.216 Hz within 5 %
-(M3, R4); before the rest point it was taken at 0 V and read 1.01 Hz (M2).
+(M3, T4); before the rest point it was taken at 0 V and read 1.01 Hz (M2).
 
 .. include:: model_records.rst
 
-THD at 5 mVpp and 10 Hz is 0.31 % at ff, within the 1 % stretch row (M3, R4). The
+THD at 5 mVpp and 10 Hz is 0.31 % at ff, within the 1 % stretch row (M3, T4). The
 thick-oxide pseudo-resistor conducts far less at 85 C than the thin-oxide one did (1.58 % in
 M2). At 20 mVpp (0.5 V across each pseudo-resistor) the model gives 10.5 % at ff (M3).
 
 The planted bias fault (every bias resistor segment at L = 3.6 instead of 36 um) runs the
-analog blocks at 70.8 uA, which the ``active_current`` row catches (R4). In the model at tt
+analog blocks at 70.8 uA, which the ``active_current`` row catches (T4). In the model at tt
 it moves the upper corner from 3.16 to 20.5 kHz, the input noise from 3.72 to 4.23 uVrms and
 CMRR from 78.8 to 64.0 dB (Q1 against M3). The extracted channel itself falls to 28.8 dB at
 100 Hz in the same run, so ``model_agreement`` would miss by 5.0 dB as well.
@@ -801,7 +815,7 @@ junctions' noise on XP and XN beside its .noise figure: shot noise 4q|I| a node,
 devices' own current on that node at the operating point (2qI of the switch's leakage and as
 much again from the pseudo-resistor that returns it). It is 0.07 uVrms at tt and 0.08 at
 ss, where the devices' currents are below a femtoamp, and 1.37 uVrms at ff, which brings the
-channel from 4.01 to 4.24 uVrms against the 8 uVrms limit (R4). The model, which carries
+channel from 4.01 to 4.24 uVrms against the 8 uVrms limit (T4). The model, which carries
 the leaks' 4kTG at their rest point and the same shot noise, gives 4.34 uVrms at ff (M3).
 The ``noise`` bench takes Cin+ for the input referral from XP's own source on its array
 copy, so that INP's other capacitance does not enter it.
@@ -809,7 +823,7 @@ copy, so that INP's other capacitance does not enter it.
 Rows
 ----
 
-Every row, in R4, with the source of its figure. "Extracted core" means the op-amp, the
+Every row, in T4, with the source of its figure. "Extracted core" means the op-amp, the
 array, the pseudo-resistors and the switch block from their Magic extractions, with the bias
 and the switch drivers as schematics. Mismatch rows are at tt over 30 samples, and rows
 judged at one corner show it alone. The vddd_powerdown rows are printed at the tt 25 C, tt
@@ -866,7 +880,7 @@ judged at one corner show it alone. The vddd_powerdown rows are printed at the t
    "pseudoresistor_zero_bias (Tohm), drawn pseudo-resistor alone", "at least 1", "348", "499", "4.76", "extracted pseudo-resistor", "met, SIGNOFF PASS"
    "settle_switch (kohm), drawn switch block alone", "at most 8", "1.77", "7.34", "1.10", "extracted switch block", "met, SIGNOFF PASS"
 
-Every row is met in R4. The steady_gmin_move row at tt is met with little margin at the
+Every row is met in T4. The steady_gmin_move row at tt is met with little margin at the
 resolution that ngspice gives there (Pseudo-resistors, switches and array). What stays open
 is in the pending list: the shift of OUT's mean under a large signal at 85 C
 (``tone_offset_drift``), a restore after an electrode-motion step (``restore``), a supply

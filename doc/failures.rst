@@ -3,7 +3,7 @@ Design failures
 
 Each entry is a failure met while building the channel, with its cause and the fix taken.
 Entries that are still open say so. Figures come from the bench runs that found each
-failure, and a named run (R1 to R4, M1 to M3, S6, S7 and the others) is one of the
+failure, and a named run (T1 to T4, M1 to M3, S6, S7 and the others) is one of the
 datasheet's table of runs.
 
 Pseudo-resistor below 1 Tohm at ff and 85 C
@@ -12,7 +12,7 @@ The two-device pfet_01v8 stack measured 0.27 Tohm at 0 V and 0.064 Tohm with 100
 forward across it at ff_85C_1v98. The channel at VGS = 0 is about 30 Tohm there, so the
 resistor was really the junction of the XP-side diffusion to its own n-well. The stack is
 pfet_g5v0d10v5 now, whose junction leaks about 17 times less: 4.76, 1.54 and 13.1 Tohm at
-ff, extracted (R4). A first try at that stack was retired for a DC point that was ngspice's, not the
+ff, extracted (T4). A first try at that stack was retired for a DC point that was ngspice's, not the
 circuit's (next entry but one).
 
 Common mode rectified on XP and XN at 85 C
@@ -20,10 +20,10 @@ Common mode rectified on XP and XN at 85 C
 After the release the op-amp inputs follow the 200 mVpp common mode, so the p+ drains on XP and
 XN swung up to 200 mV forward against their wells on VREF and OUT. At 85 C they rectified it:
 XP walked, 5.4 mV of 50 Hz and 4.4 mV of 100 Hz reached OUT, and the tone gain read 32.5 dB at
-ff_85C_1v98 with the release at a trough (run R2). The thick-oxide pseudo-resistor removed the
+ff_85C_1v98 with the release at a trough (run T2). The thick-oxide pseudo-resistor removed the
 larger term. The switches' drains now sit in wells of their own, tied to VREF or OUT while the
 switches are closed and to VDDA once they open, so they are reverse-biased by at least 0.5 V
-whatever the common mode does: 33.77 dB at ff with the release at a trough (R4).
+whatever the common mode does: 33.77 dB at ff with the release at a trough (T4).
 
 Transient fallback read as a lost DC point
 ------------------------------------------
@@ -41,7 +41,7 @@ gated by SETTLE_B. Once the switch opened and the well rose to VDDA, that pfet's
 the well and its gate was at VDDD, so Vgs was about zero and it leaked tens of nanoamps from
 VDDA into OUT at ff 85 C. The well's step then coupled into OUT through it, and OUT left the
 release 2.5 mV from VREF at ff (0.2 mV before). An nfet_01v8_lvt gated by SETTLE has
-Vgs = -VREF once open, and the offset is back to 0.21 mV (R4).
+Vgs = -VREF once open, and the offset is back to 0.21 mV (T4).
 
 Tone at twice the mains frequency
 ---------------------------------
@@ -150,7 +150,7 @@ every corner (model bench before commit 2d4a216), and the error was flat from th
 small in the model. The open fast-settle switch S- has its drain on XN and its n-well on
 OUT, and that junction puts 3.7 fF across Cf- (0.5 % of it). The leak blocks now report
 the capacitance across each leak beside its conductance, and the model adds it to Cf. The
-error fell to 0.004 dB at most (R3).
+error fell to 0.004 dB at most (T3).
 
 Sequencer count not range-checked
 ---------------------------------
@@ -170,13 +170,13 @@ carries fsm_encoding = "none" for any other Yosys script.
 Distortion at ff and 85 C (stretch, met since the rework)
 ---------------------------------------------------------
 On the model a 5 mVpp, 10 Hz input gives 1.58 % THD at ff_85C_1v98, against 0.06 % at tt
-(R3 and M1).
+(T3 and M1).
 OUT swings 125 mV about VREF, which puts about 60 mV on each pseudo-resistor device. At
 85 C the stack conducts 0.2 pA at -125 mV and 3.7 pA at +125 mV, so the current through it
 is far from linear, and at 10 Hz its impedance is not small against Cf's. A pseudo-resistor
 that is linear over 125 mV at 85 C is the same problem as the open C1 and pseudo-resistor
 rows. The row is a stretch row and gates nothing. With the thick-oxide pseudo-resistor
-the same input gives 0.31 % at ff (M3, R4).
+the same input gives 0.31 % at ff (M3, T4).
 
 Switch bench divided by zero with the well on VDDA
 --------------------------------------------------
@@ -201,7 +201,7 @@ Over gmin from 1e-18 to 1e-22 OUT - VREF read -2.9, +2.6, +2.3, -1.0 and -0.6 mV
 trend (S7), and tighter abstol or reltol lost the operating point to the transient
 fallback, so the move is ngspice's resolution, not a drift of the circuit. No fix was
 taken in the circuit. After the op-amp's and array's pins moved (D8) the nominal run reads
-1.70 mV and meets the row (R4), but the mismatch samples print moves of up to 5.2 mV in the
+1.70 mV and meets the row (T4), but the mismatch samples print moves of up to 5.2 mV in the
 same run, so the tt steady-state figures carry a few millivolts of the simulator's
 resolution. The ``release_offset`` row reads the offset after a real release in a
 transient, where gmin does not set it.
@@ -246,3 +246,15 @@ Restore bench's phase not seen by signoff
 used the name inside a longer expression (``{pulse_edge + restore_phase * clock_period}``).
 It finds a parameter only where the name stands next to a brace, so the expression was
 turned round to ``{restore_phase * clock_period + pulse_edge}``.
+
+Second -10 mV step at ff missed by the window
+---------------------------------------------
+With the window at VREF +/- 0.222 VDDA (+/-440 mV at 1.98 V) and a 32-cycle count, the
+recovery run at ff_85C_1v98 restored the first -10 mV step but not the second, 50 ms later
+(sign-off run before commit ab49385). At that instant the 50 Hz common mode had the
+opposite phase, and the pseudo-resistor on XN conducted hard enough to pull OUT from a peak
+of -428 mV back to -275 mV within 0.7 ms and to -141 mV after 10 ms. OUT never crossed
+-440 mV, and it then sat inside the window with a 141 mV offset. The window is now VREF +/-
+0.1875 VDDA (+/-371 mV at 1.98 V, still above the 250 mV of a 5 mV R wave at 1.62 V), which
+that excursion leaves for about 110 us, and the sequencer restores after two samples outside
+instead of 32. HOLDING still needs 32 cycles inside to return to READY.

@@ -51,4 +51,4 @@ Correction
 
 The "lost DC point of XP at -20 C" quoted above came from ngspice's transient fallback in the
 ac bench's gmin 1e-16 pass, not from the circuit (Pseudo-resistor, attempt 2, Correction; run
-S6). The stack of this attempt is the committed pseudo-resistor since run R4.
+S6). The stack of this attempt is the committed pseudo-resistor since run T4.

@@ -12,4 +12,4 @@ XP at -20 C. Run S4 (``signoff sim`` on the uncommitted variant, 2026-12-25): 32
 Result: missed by up to 0.75 dB, against 32.489 dB for the committed design at ff, -90 deg. The
 pseudo-resistor's XP-side junction is the larger term, as the diagnosis of attempt 1 showed. Best figure over the
 three attempts: 33.807 dB (attempt 2), on a variant that was not kept. The committed design
-is run R2.
+is run T2.

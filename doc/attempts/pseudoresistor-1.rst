@@ -21,7 +21,7 @@ What was tried, each with ``signoff sim`` of the pseudoresistor bench at ff_85C_
    * - pfet_01v8_lvt, L = 20
      - channel about 0.6 Gohm
 
-Result: 0.266 Tohm at 0 V, 0.064 and 0.698 Tohm with 50 mV per device (run R1). The channel
+Result: 0.266 Tohm at 0 V, 0.064 and 0.698 Tohm with 50 mV per device (run T1). The channel
 at VGS = 0 is near 30 Tohm at ff, so the XP-side junction to the n-well is the resistor.
 Its saturation current is set by the diffusion's field edge and area, and no arrangement
 that keeps the well on VREF removes it. The next attempt should try an nfet in an isolated

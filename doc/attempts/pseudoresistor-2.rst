@@ -66,4 +66,4 @@ pass, and its log shows "Transient op started" in the 1e-16 pass alone. The comm
 of the time falls back in the same pass (XP at 0.48 V in the review's run), so the fault
 retired a working variant. The benches now fail on any transient fallback
 (``scripts/operating_point.py``) and print XP from VREF and XN from OUT. The stack is the
-committed pseudo-resistor since run R4.
+committed pseudo-resistor since run T4.

@@ -25,5 +25,5 @@ Correction
 The DC point at -20 C was not lost by the circuit but by ngspice's transient fallback in the
 ac bench's gmin 1e-16 pass (Pseudo-resistor, attempt 2, Correction; run S6). The pass that the
 rows read converged with XP at VREF. The well buffers' offset current (review item V1) is a
-real fault and stands. The pseudo-resistor rows are met with this stack in run R4, with the
+real fault and stands. The pseudo-resistor rows are met with this stack in run T4, with the
 switches' wells driven to VDDA once open (Design review, review of the reworked DC path).

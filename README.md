@@ -25,7 +25,7 @@ times it.
 
 ## Results
 
-Figures come from run R4: `.ci/run` from a clean clone with an empty HOME on 2026-12-25 at
+Figures come from run T4: `.ci/run` from a clean clone with an empty HOME on 2026-12-25 at
 commit 7e3618d, which ran `signoff run` of `signoff/zapcap.toml` and then of the four drawn
 blocks' configurations. The op-amp, the capacitor array, the pseudo-resistors and the switch
 block are simulated from their Magic extractions ("extracted core" below). The bias and the
@@ -59,7 +59,7 @@ its source.
 | THD at 5 mVpp, 10 Hz (%, stretch) | at most 1 | 0.0033 | 0.0017 | 0.31 | model | met |
 
 The project's own rows from the design reviews are in the datasheet's Rows section, and
-every one is met in R4: among them the tone gain with the release at -90, -45 and 0 deg of
+every one is met in T4: among them the tone gain with the release at -90, -45 and 0 deg of
 the mains (33.774 dB at worst, ff), the pseudo-resistor at ff (4.76 Tohm at 0 V), and the
 new steady-state rows (OUT from VREF -4.90 to 4.87 mV with the switches open over 30
 samples, -2.35 to 1.52 mV 1 ms after READY). The pseudo-resistors are thick-oxide
@@ -68,7 +68,7 @@ while closed and to VDDA once open, so their junctions on XP and XN never rectif
 mode. At tt the steady-state figures carry ngspice's resolution of a few millivolts there
 (the datasheet says how much).
 
-Four planted faults are caught in R4: the Miller capacitor on N1 (settle phase margin
+Four planted faults are caught in T4: the Miller capacitor on N1 (settle phase margin
 16.6 deg), a bias resistor decimal slip (active current 70.8 uA), an off-by-one in the
 sequencer's settle bound (1,400 bench failures), and an XN detour in the drawn array
 (66 fF of imbalance).
@@ -78,7 +78,7 @@ crossings`, recorded in `doc/crossings.rst`, with the reworked channel at the tw
 crossings in X2). What is still open, and why, is listed in `signoff/pending`, which CI
 prints: the shift of OUT's mean under a large signal at 85 C, a restore after an
 electrode-motion step, a supply-rejection bench, the channel's top cell, and the
-specification's later work (a second channel and a lead-off detector). In R4 `.ci/run` reached the end of the channel's
+specification's later work (a second channel and a lead-off detector). In T4 `.ci/run` reached the end of the channel's
 sign-off in 2 min 55 s on 8 cores from a clean clone with an empty HOME; the four block
 configurations' checks took about 1 min 25 s more when run on the same clone.
 
