@@ -1,10 +1,11 @@
 // ZAPCAP power-up sequencer with restore.
 // EN is synchronised to CLK and, once high, walks the channel through BIAS, SETTLE and WAIT
 // before raising READY. A restore repeats the settle and the wait with the bias left on. It
-// starts on a rising edge of RESTORE, or when the window detector has seen OUT outside for 32
-// cycles while the automatic trigger is armed, and a disarmed trigger drops READY instead until
-// OUT is back inside. EN low resets every flop asynchronously to OFF, and any state or count
-// that the sequence never holds sends the sequencer back to OFF on the next edge.
+// starts on a rising edge of RESTORE, or when the window detector has seen OUT outside for 2
+// cycles in a row while the automatic trigger is armed. A disarmed trigger drops READY instead
+// until OUT has been back inside for 32 cycles. EN low resets every flop asynchronously to
+// OFF, and any state or count that the sequence never holds sends the sequencer back to OFF
+// on the next edge.
 
 module zapcap_sequencer (
     input  logic       clk,
@@ -23,7 +24,8 @@ module zapcap_sequencer (
     localparam int SETTLE_CYCLES  = 24;
     localparam int WAIT_CYCLES    = 8;
     localparam int LONGEST_SETTLE = SETTLE_CYCLES + (1 << $bits(settle_count)) - 1;
-    localparam int WINDOW_CYCLES  = 32;
+    localparam int OUTSIDE_CYCLES = 2;
+    localparam int HOLD_CYCLES    = 32;
     localparam int REARM_CYCLES   = 512;
 
     // HOLDING takes code 8 rather than 7 so that every one of the four state flops is driven
@@ -46,10 +48,10 @@ module zapcap_sequencer (
     state_t next_state;
     logic [5:0] count, next_count;
 
-    // The top bit of each window count is never set, because the counts are compared at 31
+    // The top bit of each window count is never set, because the counts are compared at 1
     // and 511 before they step. Synthesis removes it, which leaves the built counts with no
     // value out of range.
-    logic [5:0] outside_count, next_outside_count;
+    logic [1:0] outside_count, next_outside_count;
     logic [9:0] inside_count, next_inside_count;
 
     logic armed, next_armed;
@@ -95,11 +97,11 @@ module zapcap_sequencer (
             SETTLING:       on_sequence = counts_clear && (count < 6'(LONGEST_SETTLE));
             WAITING:        on_sequence = window_clear && !armed && (count < 6'(WAIT_CYCLES));
             READY_STATE:    on_sequence = (count == 0) && !pending
-                                          && (outside_count < 6'(WINDOW_CYCLES))
+                                          && (outside_count < 2'(OUTSIDE_CYCLES))
                                           && (armed ? inside_count == 0 : inside_count < 10'(REARM_CYCLES))
                                           && (outside_count == 0 || inside_count == 0);
             HOLDING:        on_sequence = (count == 0) && !pending && !armed && (outside_count == 0)
-                                          && (inside_count < 10'(WINDOW_CYCLES));
+                                          && (inside_count < 10'(HOLD_CYCLES));
             RESTORE_SETTLE: on_sequence = window_clear && !pending && (count < 6'(LONGEST_SETTLE));
             RESTORE_WAIT:   on_sequence = window_clear && (count < 6'(WAIT_CYCLES));
             default:        on_sequence = 1'b0;
@@ -178,7 +180,7 @@ module zapcap_sequencer (
                         next_count = settle_length;
                         next_armed = 1'b1;
                     end else if (outside) begin
-                        if (outside_count != 6'(WINDOW_CYCLES - 1)) begin
+                        if (outside_count != 2'(OUTSIDE_CYCLES - 1)) begin
                             next_outside_count = outside_count + 1'b1;
                         end else if (armed) begin
                             next_state = RESTORE_SETTLE;
@@ -203,7 +205,7 @@ module zapcap_sequencer (
                     end else if (outside) begin
                         next_state = HOLDING;
                     end else begin
-                        if (inside_count == 10'(WINDOW_CYCLES - 1)) next_state = READY_STATE;
+                        if (inside_count == 10'(HOLD_CYCLES - 1)) next_state = READY_STATE;
                         else next_state = HOLDING;
                         next_inside_count = inside_count + 1'b1;
                     end

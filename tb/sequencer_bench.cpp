@@ -16,12 +16,13 @@ enum Phase { OFF, BIAS, SETTLE, WAIT, READY, RESTORE_SETTLE, RESTORE_WAIT, HOLD 
 
 constexpr int STATE_CODES = 16;
 constexpr int COUNT_VALUES = 64;
-constexpr int OUTSIDE_VALUES = 64;
+constexpr int OUTSIDE_VALUES = 4;
 constexpr int INSIDE_VALUES = 1024;
 constexpr int SETTLE_COUNTS = 16;
 constexpr int SYNC_VALUES = 4;
 constexpr int RESTORE_SYNC_VALUES = 8;
-constexpr int WINDOW_CYCLES = 32;
+constexpr int OUTSIDE_CYCLES = 2;
+constexpr int HOLD_CYCLES = 32;
 constexpr int REARM_CYCLES = 512;
 constexpr int STEPS_PER_PERIOD = 16;
 constexpr int REPORTED_MISMATCHES = 20;
@@ -151,10 +152,10 @@ private:
         case WAIT:
             return window_clear && !r.armed && r.count < phase_length(WAIT, 0);
         case READY:
-            return r.count == 0 && !r.pending && r.outside < WINDOW_CYCLES
+            return r.count == 0 && !r.pending && r.outside < OUTSIDE_CYCLES
                    && r.inside < (r.armed ? 1 : REARM_CYCLES) && (r.outside == 0 || r.inside == 0);
         case HOLD:
-            return r.count == 0 && !r.pending && !r.armed && r.outside == 0 && r.inside < WINDOW_CYCLES;
+            return r.count == 0 && !r.pending && !r.armed && r.outside == 0 && r.inside < HOLD_CYCLES;
         case RESTORE_SETTLE:
             return window_clear && !r.pending && r.count < longest_settle;
         case RESTORE_WAIT:
@@ -223,7 +224,7 @@ private:
                 start_restore(true, settle_count);
             } else if (outside) {
                 r.inside = 0;
-                if (++r.outside < WINDOW_CYCLES) break;
+                if (++r.outside < OUTSIDE_CYCLES) break;
                 r.outside = 0;
                 if (r.armed) start_restore(false, settle_count);
                 else enter(HOLD, settle_count);
@@ -241,7 +242,7 @@ private:
                 start_restore(true, settle_count);
             } else if (outside) {
                 r.inside = 0;
-            } else if (++r.inside == WINDOW_CYCLES) {
+            } else if (++r.inside == HOLD_CYCLES) {
                 enter(READY, settle_count);
             }
             break;
@@ -484,9 +485,9 @@ void disarm(Bench& bench, int settle_count)
 {
     wake_up(bench, settle_count);
     bench.set_out_high(true);
-    bench.cycles(SYNC_EDGES + WINDOW_CYCLES - 1);
+    bench.cycles(SYNC_EDGES + OUTSIDE_CYCLES - 1);
     bench.set_out_high(false);
-    expect_restores(bench, {SYNC_EDGES + WINDOW_CYCLES - 1});
+    expect_restores(bench, {SYNC_EDGES + OUTSIDE_CYCLES - 1});
     bench.cycles(restore_length(settle_count));
     if (!bench.ready()) bench.count_failure("READY low after the automatic restore");
     bench.restart();
@@ -642,8 +643,9 @@ void check_restore_starts(Bench& bench)
                     bench.describe(describe_start(start, out_outside));
                     run_start(bench, start, out_outside, edges);
                 }
-                for (int outside : {1, 31, 32, 63}) {
-                    for (int inside : {1, 31, 32, 511, 512, 1023}) {
+                for (int outside = 1; outside < OUTSIDE_VALUES; outside++) {
+                    for (int inside : {1, HOLD_CYCLES - 1, HOLD_CYCLES, REARM_CYCLES - 1, REARM_CYCLES,
+                                       INSIDE_VALUES - 1}) {
                         for (int pending = 0; pending < 2; pending++) {
                             Registers start;
                             start.code = code;
@@ -719,7 +721,7 @@ void check_enable_drops_in_restore(Bench& bench)
                     else wake_up(bench, settle_count);
                     if (trigger == 0) bench.set_restore(true);
                     else bench.set_out_high(true);
-                    int lead = trigger == 0 ? SYNC_EDGES : SYNC_EDGES + WINDOW_CYCLES - 1;
+                    int lead = trigger == 0 ? SYNC_EDGES : SYNC_EDGES + OUTSIDE_CYCLES - 1;
                     bench.cycles(lead - 1 + drop);
                     drop_enable(bench, clock_high, 2, settle_count);
                 }
@@ -764,39 +766,46 @@ void check_host_restore(Bench& bench, int settle_count)
                             + join(ready_expected));
 }
 
-// Automatic trigger at 31 and 32 outside cycles, from OUT_HIGH and from OUT_LOW
+// Automatic trigger at 1 and 2 outside cycles, from OUT_HIGH and from OUT_LOW
+// With the trigger armed a run of 2 starts a restore, and with it disarmed the run drops
+// READY into the hold state. A run of 1 does neither.
 void check_window_length(Bench& bench)
 {
     for (int settle_count : {0, 15}) {
-        for (bool high : {true, false}) {
-            for (int length : {WINDOW_CYCLES - 1, WINDOW_CYCLES}) {
-                bench.describe(std::string(high ? "OUT_HIGH" : "OUT_LOW") + " for "
-                               + std::to_string(length) + " cycles, SETTLE_COUNT "
-                               + std::to_string(settle_count));
-                wake_up(bench, settle_count);
-                if (high) bench.set_out_high(true);
-                else bench.set_out_low(true);
-                bench.cycles(length);
-                bench.quiet_inputs();
-                bench.cycles(restore_length(settle_count) + 40);
-                if (length < WINDOW_CYCLES) expect_restores(bench, {});
-                else expect_restores(bench, {SYNC_EDGES + WINDOW_CYCLES - 1});
-                expect_holds(bench, {});
+        for (bool armed : {true, false}) {
+            for (bool high : {true, false}) {
+                for (int length : {OUTSIDE_CYCLES - 1, OUTSIDE_CYCLES}) {
+                    bench.describe(std::string(high ? "OUT_HIGH" : "OUT_LOW") + " for "
+                                   + std::to_string(length) + " cycles, " + (armed ? "armed" : "disarmed")
+                                   + ", SETTLE_COUNT " + std::to_string(settle_count));
+                    if (armed) wake_up(bench, settle_count);
+                    else disarm(bench, settle_count);
+                    if (high) bench.set_out_high(true);
+                    else bench.set_out_low(true);
+                    bench.cycles(length);
+                    bench.quiet_inputs();
+                    bench.cycles(restore_length(settle_count) + 40);
+
+                    std::vector<int> fired;
+                    if (length == OUTSIDE_CYCLES) fired.push_back(SYNC_EDGES + OUTSIDE_CYCLES - 1);
+                    expect_restores(bench, armed ? fired : std::vector<int>{});
+                    expect_holds(bench, armed ? std::vector<int>{} : fired);
+                }
             }
         }
     }
 
     // OUT_HIGH then OUT_LOW with no inside cycle between them is one outside run
-    bench.describe("OUT_HIGH for 16 cycles, then OUT_LOW for 16");
+    bench.describe("OUT_HIGH for 1 cycle, then OUT_LOW for 1");
     wake_up(bench, 3);
     bench.set_out_high(true);
-    bench.cycles(16);
+    bench.cycles(1);
     bench.set_out_low(true);
     bench.set_out_high(false);
-    bench.cycles(16);
+    bench.cycles(OUTSIDE_CYCLES - 1);
     bench.quiet_inputs();
     bench.cycles(restore_length(3) + 40);
-    expect_restores(bench, {SYNC_EDGES + WINDOW_CYCLES - 1});
+    expect_restores(bench, {SYNC_EDGES + OUTSIDE_CYCLES - 1});
 }
 
 // Re-arming after 511 and 512 inside cycles
@@ -813,8 +822,8 @@ void check_rearm(Bench& bench)
             disarm(bench, settle_count);
             bench.cycles(inside - SYNC_EDGES + 1);
             bench.set_out_high(true);
-            bench.cycles(WINDOW_CYCLES + SYNC_EDGES + 2);
-            int fire = inside + WINDOW_CYCLES;
+            bench.cycles(OUTSIDE_CYCLES + SYNC_EDGES + 2);
+            int fire = inside + OUTSIDE_CYCLES;
             if (inside == REARM_CYCLES) {
                 expect_restores(bench, {fire});
                 expect_holds(bench, {});
@@ -829,19 +838,19 @@ void check_rearm(Bench& bench)
                            + " cycles from the hold state, SETTLE_COUNT " + std::to_string(settle_count));
             disarm(bench, settle_count);
             bench.set_out_high(true);
-            bench.cycles(WINDOW_CYCLES);
+            bench.cycles(OUTSIDE_CYCLES);
             bench.set_out_high(false);
             bench.cycles(SYNC_EDGES - 1);
-            expect_holds(bench, {WINDOW_CYCLES + SYNC_EDGES - 1});
+            expect_holds(bench, {OUTSIDE_CYCLES + SYNC_EDGES - 1});
             bench.restart();
             bench.cycles(inside - SYNC_EDGES + 1);
             bench.set_out_high(true);
-            bench.cycles(WINDOW_CYCLES + SYNC_EDGES + 2);
+            bench.cycles(OUTSIDE_CYCLES + SYNC_EDGES + 2);
             expect_restores(bench, inside == REARM_CYCLES ? std::vector<int>{fire} : std::vector<int>{});
             expect_holds(bench, inside == REARM_CYCLES ? std::vector<int>{} : std::vector<int>{fire});
-            if (bench.ready_rises() != std::vector<int>{WINDOW_CYCLES})
+            if (bench.ready_rises() != std::vector<int>{HOLD_CYCLES})
                 bench.count_failure("READY rose on edges " + join(bench.ready_rises())
-                                    + " after the hold state, expected 32");
+                                    + " after the hold state, expected " + std::to_string(HOLD_CYCLES));
             bench.quiet_inputs();
             bench.cycles(restore_length(settle_count) + 40);
         }
@@ -849,19 +858,19 @@ void check_rearm(Bench& bench)
 }
 
 // Hold state
-// OUT left outside after an automatic restore drops READY after 32 cycles with the switches
+// OUT left outside after an automatic restore drops READY after 2 cycles with the switches
 // open. READY comes back after 32 inside cycles, not 31, and a host restore starts from
 // the hold state and re-arms the trigger.
 void check_hold(Bench& bench)
 {
     for (int settle_count : {0, 15}) {
-        for (int inside : {WINDOW_CYCLES - 1, WINDOW_CYCLES}) {
+        for (int inside : {HOLD_CYCLES - 1, HOLD_CYCLES}) {
             bench.describe("hold state, OUT back inside for " + std::to_string(inside)
                            + " cycles, SETTLE_COUNT " + std::to_string(settle_count));
             disarm(bench, settle_count);
             bench.set_out_high(true);
-            bench.cycles(WINDOW_CYCLES + 4);
-            expect_holds(bench, {WINDOW_CYCLES + SYNC_EDGES - 1});
+            bench.cycles(OUTSIDE_CYCLES + 4);
+            expect_holds(bench, {OUTSIDE_CYCLES + SYNC_EDGES - 1});
             expect_restores(bench, {});
 
             bench.restart();
@@ -870,7 +879,7 @@ void check_hold(Bench& bench)
             bench.set_out_high(true);
             bench.cycles(8);
             std::vector<int> expected;
-            if (inside == WINDOW_CYCLES) expected.push_back(WINDOW_CYCLES + SYNC_EDGES - 1);
+            if (inside == HOLD_CYCLES) expected.push_back(HOLD_CYCLES + SYNC_EDGES - 1);
             if (bench.ready_rises() != expected)
                 bench.count_failure("READY rose on edges " + join(bench.ready_rises()) + ", expected "
                                     + join(expected));
@@ -879,14 +888,14 @@ void check_hold(Bench& bench)
         bench.describe("host restore from the hold state, SETTLE_COUNT " + std::to_string(settle_count));
         disarm(bench, settle_count);
         bench.set_out_high(true);
-        bench.cycles(WINDOW_CYCLES + 4);
+        bench.cycles(OUTSIDE_CYCLES + 4);
         bench.restart();
         bench.set_restore(true);
         bench.cycles(2);
         bench.set_restore(false);
-        bench.cycles(restore_length(settle_count) + WINDOW_CYCLES + 8);
+        bench.cycles(restore_length(settle_count) + OUTSIDE_CYCLES + 8);
         int start = SYNC_EDGES;
-        int again = start + restore_length(settle_count) + WINDOW_CYCLES;
+        int again = start + restore_length(settle_count) + OUTSIDE_CYCLES;
         expect_restores(bench, {start, again});
         expect_holds(bench, {});
     }
@@ -965,13 +974,13 @@ void check_same_edge(Bench& bench)
         if (armed) wake_up(bench, 5);
         else disarm(bench, 5);
         bench.set_out_high(true);
-        bench.cycles(WINDOW_CYCLES - 1);
+        bench.cycles(OUTSIDE_CYCLES - 1);
         bench.set_restore(true);
         bench.cycles(2);
         bench.set_restore(false);
-        bench.cycles(SYNC_EDGES + restore_length(5) + WINDOW_CYCLES + 4);
-        int fire = WINDOW_CYCLES + SYNC_EDGES - 1;
-        expect_restores(bench, {fire, fire + restore_length(5) + WINDOW_CYCLES});
+        bench.cycles(SYNC_EDGES + restore_length(5) + OUTSIDE_CYCLES + 4);
+        int fire = OUTSIDE_CYCLES + SYNC_EDGES - 1;
+        expect_restores(bench, {fire, fire + restore_length(5) + OUTSIDE_CYCLES});
         expect_holds(bench, {});
         bench.quiet_inputs();
         bench.cycles(restore_length(5) + 4);
@@ -1011,8 +1020,8 @@ void check_held_restore(Bench& bench)
 }
 
 // Chattering OUT_HIGH
-// Runs outside of 1 to 31 cycles, separated by inside runs of 1 to 4 cycles, never trigger.
-// Glitches between two edges are never sampled. One run of 32 then restores once.
+// Runs outside of 1 cycle, separated by inside runs of 1 to 4 cycles, never trigger.
+// Glitches between two edges are never sampled. One run of 2 then restores once.
 void check_chatter(Bench& bench)
 {
     for (int seed = 1; seed <= 8; seed++) {
@@ -1027,7 +1036,7 @@ void check_chatter(Bench& bench)
         };
         for (int run = 0; run < 200; run++) {
             bench.set_out_high(true);
-            bench.cycles(next(WINDOW_CYCLES - 1));
+            bench.cycles(OUTSIDE_CYCLES - 1);
             bench.set_out_high(false);
             int inside = next(4);
             for (int cycle = 0; cycle < inside; cycle++) {
@@ -1045,10 +1054,10 @@ void check_chatter(Bench& bench)
 
         bench.restart();
         bench.set_out_high(true);
-        bench.cycles(WINDOW_CYCLES);
+        bench.cycles(OUTSIDE_CYCLES);
         bench.set_out_high(false);
         bench.cycles(restore_length(2) + 8);
-        expect_restores(bench, {SYNC_EDGES + WINDOW_CYCLES - 1});
+        expect_restores(bench, {SYNC_EDGES + OUTSIDE_CYCLES - 1});
     }
 }
 
@@ -1087,7 +1096,7 @@ void check_pulse_phases(Bench& bench)
                 else disarm(bench, 4);
                 if (from == 2) {
                     bench.set_out_high(true);
-                    bench.cycles(WINDOW_CYCLES + 4);
+                    bench.cycles(OUTSIDE_CYCLES + 4);
                     bench.set_out_high(false);
                     if (bench.holds().size() != 1) bench.count_failure("hold state not entered");
                 }
