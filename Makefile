@@ -133,7 +133,7 @@ drift: all
 
 plots: all model-records
 	@mkdir -p build/plots
-	@for bench in ac stability wake channel; do \
+	@for bench in ac stability wake channel recovery; do \
 		$(call bench_run,signoff/zapcap.toml,$$bench,tt_27C_1v80,build/plots/$$bench,); \
 	done
 	$(PYTHON) scripts/plot_datasheet.py

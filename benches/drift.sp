@@ -19,13 +19,14 @@ vpd_b PD_B 0 {vdd}
 vpark_b PARK_B 0 pwl(0 0 100u 0 100.005u {vdd})
 vsettle_b SETTLE_B 0 pwl(0 0 1m 0 1.005m {vdd})
 
-* Leads: 50 Hz common mode of 200 mVpp and the differential tone at 100 Hz
+* Leads: 50 Hz common mode of 200 mVpp and the differential tone at 100 Hz, tone peak to peak
+* Each lead takes a quarter of tone as its amplitude, so INP - INN swings tone peak to peak.
 vcommon_p common_p 0 sin(0 0.1 50)
-vtone_p inp_source common_p sin(0 {tone / 2} 100)
+vtone_p inp_source common_p sin(0 {tone / 4} 100)
 rinp inp_source INP 10k
 cinp inp_source INP 10n
 vcommon_n common_n 0 sin(0 0.1 50)
-vtone_n inn_source common_n sin(0 {-tone / 2} 100)
+vtone_n inn_source common_n sin(0 {-tone / 4} 100)
 rinn inn_source INN 10k
 cinn inn_source INN 10n
 

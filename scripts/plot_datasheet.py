@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's figures from the runs of `make plots`.
+"""Draws the datasheet's figures from the runs of `make plots`, or only those named.
 
 Each bench writes its curves with ngspice's wrdata into its run folder under
 build/plots/BENCH/, as pairs of scale and value columns. The corner curves
 come from build/model/records.json, written by `make model-records`.
 """
 
+import functools
 import json
 import sys
 from pathlib import Path
@@ -43,6 +44,7 @@ def save(figure, axes, title, name):
     figure.savefig(FIGURES / name, dpi=80)
 
 
+@functools.cache
 def records():
     if not RECORDS.is_file():
         raise FileNotFoundError(f"{RECORDS}: run `make model-records` first")
@@ -140,20 +142,44 @@ def channel():
     save(figure, [axis], f"Whole channel at tt_27C_1v80 (channel bench, {SOURCE})", "channel.png")
 
 
-def main():
+def recovery():
+    time, values = columns(run_folder("recovery", "_step_0.01") / "recovery.txt")
+    figure, (output, ready) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    output.plot(1e3 * time, 1e3 * values[:, 0], label="OUT - VREF")
+    output.set_ylabel("OUT - VREF (mV)")
+    output.set_ylim(-100, 600)
+    ready.plot(1e3 * time, values[:, 1], label="READY")
+    ready.plot(1e3 * time, values[:, 2], label="OUT_HIGH", linestyle="--")
+    ready.set_ylabel("V")
+    ready.set_xlabel("time (ms); +10 mV steps at 11.3 and 61.3 ms, EN at 0.1 ms")
+    ready.legend(loc="center right", fontsize=7)
+    save(figure, [output, ready], f"Recovery at tt_27C_1v80 (recovery bench, {SOURCE})",
+         "recovery.png")
+
+
+FIGURES_BY_NAME = {
+    "passband": lambda: passband(records()),
+    "model": lambda: model_against_transistors(records()),
+    "noise_density": lambda: noise_density(records()),
+    "loop_gain": loop_gain,
+    "wake": wake,
+    "channel": channel,
+    "recovery": recovery,
+}
+
+
+def main(names):
     FIGURES.mkdir(parents=True, exist_ok=True)
-    corners = records()
-    passband(corners)
-    model_against_transistors(corners)
-    noise_density(corners)
-    loop_gain()
-    wake()
-    channel()
+    unknown = [name for name in names if name not in FIGURES_BY_NAME]
+    if unknown:
+        raise ValueError(f"no figure named {', '.join(unknown)}")
+    for name in names or FIGURES_BY_NAME:
+        FIGURES_BY_NAME[name]()
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (OSError, ValueError, IndexError, KeyError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         sys.exit(1)
