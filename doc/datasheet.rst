@@ -443,15 +443,14 @@ Bias
 ----
 
 A beta multiplier sets I = n UT ln K / R with K = 8 (eight nfet_01v8 units of W4/L2 against
-one) and R = 8 x 17.1 kohm of res_high_po. At tt the ``bias`` bench reads 0.52 uA (T4), so
-I R = 71 mV and n = 1.33. The current is proportional to absolute temperature, so the pair's
-gm and the GBW hold over temperature. It is 0.40 uA at ss and 0.71 uA at ff (T4). Start-up
-is a ratioed detector (a 4x copy of the core NMOS against a 0.1 uA hold-up) that pulls the
-mirror gate while the core is off and EN is high. It draws nothing in power-down.
+one) and R = 8 x 17.1 kohm of res_high_po. At tt the op-amp's leg carries 0.52 uA, so I R =
+71 mV and n = 1.33. The current is proportional to absolute temperature, so the pair's gm and
+the GBW hold over temperature. A second leg (pfet_01v8 W1/L16) feeds the window detector
+about an eighth of that, {bw_tt} nA at tt ({bw_ss} nA at ss, {bw_ff} nA at ff, U2). Start-up is a ratioed
+detector (a 4x copy of the core NMOS against a 0.1 uA hold-up) that pulls the mirror gate
+while the core is off and EN is high. It draws nothing in power-down.
 
-Bias start-up (``startup`` and ``bias`` benches, T4):
-
-.. list-table::
+.. list-table:: Bias start-up (``startup`` and ``bias`` benches, run U2)
    :header-rows: 1
 
    * - Figure
@@ -459,13 +458,16 @@ Bias start-up (``startup`` and ``bias`` benches, T4):
      - ss
      - ff
    * - EN to 90 % of the final current, from power-down
-     - 0.23 us
-     - 0.28 us
-     - 0.20 us
-   * - Current after VDDA ramps with EN already high
-     - 0.52 uA
-     - 0.40 uA
-     - 0.71 uA
+     - {bs_tt} us
+     - {bs_ss} us
+     - {bs_ff} us
+   * - Op-amp leg after VDDA ramps with EN already high
+     - {br_tt} uA
+     - {br_ss} uA
+     - {br_ff} uA
+
+The window detector's leg loads the mirror gate, which made the start-up about 0.05 us
+slower than before it was added.
 
 Supply rejection
 ----------------
@@ -600,9 +602,11 @@ channel. Each bench fails on a transient fallback of the operating point that it
 With the switches' junctions reverse-biased, the 50 Hz common mode is no longer rectified at
 85 C: with the release at -90, -45 and 0 deg of the common mode the tone gain is {fr_worst} dB
 at worst (ff, -90 deg), and {fr_ttss} dB or more at tt and ss. Under that common mode the
-pseudo-resistor's own p+ on XP, in its n-well on VREF, rectifies and holds XP {e10} mV below
-VREF at ff over the channel bench's window, rising about 1 mV/s, well inside the op-amp's
-window. A large tone also shifts OUT's mean at 85 C, through the pseudo-resistor on XN: after
+pseudo-resistor's own p+ on XP, in its n-well on VREF, rectifies at 85 C. Over an 8.5 s
+synthetic ECG at ff the review of the drawn DC path saw it hold XP 25 to 30 mV below VREF,
+rising about 1 mV/s, well inside the op-amp's window. No bench here runs that long: over the
+channel bench's 40 ms, XP's mean sits where the release left it, VREF less the common mode at
+that instant, which the bench prints as ``xp_from_vref_mv``. A large tone also shifts OUT's mean at 85 C, through the pseudo-resistor on XN: after
 2 s of a 100 Hz tone the mean is {shift2} mV from VREF with 2 mVpp at the input and
 {shift5} mV with 5 mVpp (``tone_mean_shift``). That shift has not settled at 2 s, and its
 settled value is in the pending list (``settled_tone_shift``).
@@ -891,68 +895,24 @@ copy, so that INP's other capacitance does not enter it.
 Rows
 ----
 
-Every row, in T4, with the source of its figure. "Extracted core" means the op-amp, the
-array, the pseudo-resistors and the switch block from their Magic extractions, with the bias
-and the switch drivers as schematics. Mismatch rows are at tt over 30 samples, and rows
-judged at one corner show it alone. The vddd_powerdown rows are printed at the tt 25 C, tt
-100 C, ss 100 C and ff 100 C Liberty, in that order (Sequencer).
+Every row in run U2, with the source of its figure. "Extracted core" means the op-amp, the
+array, the pseudo-resistors and the switch block from their Magic extractions, with the bias,
+the window detector and the switch drivers as schematics. Mismatch rows are at tt over 30
+samples, and rows judged at one corner show it alone. At tt and ss the small-signal rows
+are read with XP and XN where a release leaves them (Pseudo-resistors, switches and array).
+The vddd_powerdown rows are in Sequencer, and each drawn block's own row is in Layout.
 
 .. csv-table::
    :header: "Row", "Limit", "tt", "ss", "ff", "Source", "Status"
    :widths: 22, 10, 9, 9, 9, 14, 12
 
-   "gain (dB)", "33.5 to 34.5", "33.884", "33.881", "33.874", "extracted core", "met"
-   "noise, .noise (uVrms)", "at most 8", "3.78", "3.66", "4.01", "extracted core", "met"
-   "cmrr, worst of 30 (dB)", "at least 60", "73.2", "", "", "extracted core", "met"
-   "offset, worst of 30 (mV)", "-8 to 8", "-2.04", "", "", "extracted core", "met"
-   "active_current (uA)", "at most 24", "7.09", "", "", "extracted core", "met"
-   "powerdown_current (nA)", "at most 100", "0.013", "0.0001", "2.51", "extracted core", "met"
-   "ready_time (ms)", "at most 2", "1.630", "1.630", "1.630", "extracted core, RTL", "met"
-   "ready_settled (mV)", "at most 5", "0.083", "0.027", "0.214", "extracted core, RTL", "met"
-   "disabled_output (mV)", "at most 5", "0.00005", "0.000001", "0.0092", "extracted core, RTL", "met"
-   "upper_corner (Hz)", "at least 500", "3138", "2334", "4246", "extracted core", "met"
-   "function_typical (dB)", "33.5 to 34.5", "33.886", "", "", "extracted core, RTL", "met"
-   "function (dB)", "33.5 to 34.5", "33.886", "33.886", "33.876", "extracted core, RTL", "met"
-   "amplifier_phase_margin (deg)", "at least 45", "91.2", "91.3", "91.2", "extracted core", "met"
-   "settle_phase_margin (deg)", "at least 45", "76.6", "80.1", "72.6", "extracted core", "met"
-   "bias_startup (us)", "at most 100", "0.23", "0.28", "0.20", "schematic", "met"
-   "model_agreement (dB)", "at most 0.3", "0.0006", "0.014", "0.010", "model, extracted core", "met"
-   "sequencer_bench (failures)", "0", "0", "", "", "RTL, Verilator", "met"
-   "sequencer_reset (unknown outputs)", "0", "0", "", "", "RTL, Icarus", "met"
-   "flow_setup_slack (ns)", "at least 0", "24410", "", "", "routed sequencer, slow", "met"
-   "flow_hold_slack (ns)", "at least 0", "0.10", "", "", "routed sequencer, fast", "met"
-   "flow_violations", "0", "0", "", "", "routed sequencer", "met"
-   "highpass_corner (Hz, stretch)", "at most 1", "0.00055", "0.00034", "0.216", "extracted core", "met; tt and ss are gmin's"
-   "model_thd (%, stretch)", "at most 1", "0.0033", "0.0017", "0.31", "model", "met"
-   "vddd_powerdown_* (nA, stretch)", "none", "0.29, 83.8, 412, 647", "", "", "routed sequencer, Liberty", "printed"
-   "offset_dc_gain, every sample", "0.95 to 1.05", "0.999 to 1.0014", "", "", "extracted core", "met"
-   "steady_offset, every sample (mV)", "-8 to 8", "-4.90 to 4.87", "", "", "extracted core", "met"
-   "steady_window, every sample (dB)", "at least -6", "", "", "-0.23", "extracted core", "met"
-   "steady_gmin_move (mV)", "at most 2", "1.70", "", "0.003", "extracted core", "met"
-   "release_offset, every sample (mV)", "-8 to 8", "-2.35 to 1.52", "", "", "extracted core, RTL", "met"
-   "gmin_shift (%)", "at most 5", "", "", "3.94", "extracted core", "met"
-   "function_trough (dB)", "33.5 to 34.5", "", "33.882", "", "extracted core, RTL", "met"
-   "function_release (dB)", "33.5 to 34.5", "33.879", "33.882", "33.774", "extracted core, RTL", "met"
-   "pseudoresistor_zero_bias (Tohm)", "at least 1", "348", "499", "4.76", "extracted pseudo-resistor", "met"
-   "pseudoresistor_forward (Tohm)", "at least 1", "199", "493", "1.54", "extracted pseudo-resistor", "met"
-   "pseudoresistor_reverse (Tohm)", "at least 1", "444", "500", "13.1", "extracted pseudo-resistor", "met"
-   "settle_switch (kohm)", "at most 8", "1.77", "7.34", "1.10", "extracted switch block", "met"
-   "bias_ramp_start (uA)", "at least 0.25", "0.522", "0.396", "0.707", "schematic", "met"
-   "capacitor_ratio_plus", "49.9 to 50.1", "50.020", "50.018", "50.023", "extracted array", "met"
-   "capacitor_ratio_minus", "49.9 to 50.1", "50.016", "50.014", "50.017", "extracted array", "met"
-   "opamp_window_low (dB)", "at least -6", "0.18", "0.28", "0.13", "extracted op-amp", "met"
-   "opamp_window_high (dB)", "at least -6", "-0.26", "-0.54", "-0.16", "extracted op-amp", "met"
-   "opamp_noise_budget (uVrms)", "at most 5.2", "3.45", "3.37", "3.64", "extracted op-amp", "met"
-   "opamp_gain_1khz (dB), drawn op-amp alone", "42 to 48", "44.46", "44.00", "44.67", "extracted op-amp", "met, SIGNOFF PASS"
-   "xp_xn_imbalance (fF), drawn array alone", "at most 20", "0.17", "0.17", "0.17", "extracted array", "met, SIGNOFF PASS"
-   "pseudoresistor_zero_bias (Tohm), drawn pseudo-resistor alone", "at least 1", "348", "499", "4.76", "extracted pseudo-resistor", "met, SIGNOFF PASS"
-   "settle_switch (kohm), drawn switch block alone", "at most 8", "1.77", "7.34", "1.10", "extracted switch block", "met, SIGNOFF PASS"
+{rows_rst}
 
-Every row is met in T4. The steady_gmin_move row at tt is met with little margin at the
-resolution that ngspice gives there (Pseudo-resistors, switches and array). What stays open
-is in the pending list: the shift of OUT's mean under a large signal at 85 C
-(``tone_offset_drift``), a restore after an electrode-motion step (``restore``), a supply
-rejection bench (``supply_rejection``), the channel's top cell with the wires of XP and XN
+Every row is met in U2 but two that stand in the pending list: ``steady_offset`` and
+``steady_gmin_move`` at tt, where ngspice cannot resolve the open-switch steady state (the
+point moves {move_tt} mV over the 30 samples when abstol and gmin fall tenfold). The rest of
+the pending list is the settled shift of OUT's mean under a large tone at 85 C
+(``settled_tone_shift``), the channel's top cell with the wires of XP and XN
 (``channel_top_cell``), and the later work of the specification, a second channel and a
 lead-off detector.
 
@@ -1019,8 +979,10 @@ Every figure in this sheet names the run that made it. All runs were made on 202
      - ``signoff sim`` of the ``steady`` bench at tt_27C_1v80 with gmin from 1e-18 to 1e-22, on
        the reworked channel before the op-amp's and array's pins moved (D8)
    * - W1 to W3
-     - ``make drift`` at ff_85C_1v98 (outside CI): W1 with 5 mVpp and W2 with 2 mVpp at the
-       input on the reworked channel, W3 with 5 mVpp on the design of commit c68c3d4
+     - ``make drift`` at ff_85C_1v98 (outside CI then): W1 and W2 on the reworked channel,
+       W3 on the design of commit c68c3d4. The bench took its tone as the differential peak, so
+       W1 and W3 drove 10 mVpp and W2 4 mVpp, not the 5 and 2 mVpp that they were labelled
+       with (Design failures)
    * - X2
      - ``signoff sim`` of the crossings configuration at ss_85C_1v62 and ff_85C_1v62 on the
        reworked channel (Crossings)

@@ -364,7 +364,7 @@ The reviewer's F5 and F6 concern the first cut. Its findings:
      - A DC path across Cf- whose junctions do not see the output swing, and a row for the
        shift under a tone.
      - ``drift`` bench (``make drift``, outside CI): runs W1 and W2
-     - Open. On the channel +137 mV after 2 s with 5 mVpp and +20 mV with 2 mVpp at ff (W1,
+     - Open. On the channel +137 mV after 2 s with 10 mVpp and +20 mV with 4 mVpp at ff (W1,
        W2); the design before the rework reached +140 mV within 0.1 s (W3), so the shift is
        the pseudo-resistor's and the rework only slows it. Listed as ``tone_offset_drift``.
    * - F2
@@ -512,8 +512,9 @@ specification row held in every case. Its findings, and what the named runs show
        below VREF.
      - minor
      - Stated in the datasheet with the steady-state figures.
-     - ``channel`` bench figure ``xp_from_vref_mv`` at ff (U1)
-     - Stated. {e10} mV at ff over the tone window (U1).
+     - datasheet statement; the ``channel`` bench prints ``xp_from_vref_mv``
+     - Stated with the review's figure. The channel bench's 40 ms show only where the release
+       left XP, so no run here reproduces the 25 to 30 mV.
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -589,7 +590,8 @@ plan, by hand arithmetic from the kit's model files. Its findings:
      - Test or run that covers it
      - Status
    * - H1
-     - With the tone-driven shift of OUT's mean at 85 C (+137 mV at 2 s), no fixed window both
+     - With the tone-driven shift of OUT's mean at 85 C (+137 mV at 2 s, read then as the shift
+       under 5 mVpp but made with 10 mVpp), no fixed window both
        ignores the largest signal and catches a -10 mV step that arrives on top of the shift.
      - blocks a row in that case
      - The window is VREF +/- 0.1875 VDDA, which passes a 5 mV R wave at 1.62 V and catches the

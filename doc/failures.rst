@@ -258,3 +258,12 @@ of -428 mV back to -275 mV within 0.7 ms and to -141 mV after 10 ms. OUT never c
 0.1875 VDDA (+/-371 mV at 1.98 V, still above the 250 mV of a 5 mV R wave at 1.62 V), which
 that excursion leaves for about 110 us, and the sequencer restores after two samples outside
 instead of 32. HOLDING still needs 32 cycles inside to return to READY.
+
+Drift bench drove twice its tone
+--------------------------------
+The ``drift`` bench gave each lead half of its ``tone`` parameter as amplitude, with opposite
+signs, so INP - INN swung ``tone`` peak, twice the peak-to-peak value that its rows and
+records named. Runs W1 to W3 therefore drove 10 and 4 mVpp, not 5 and 2. In the first sign-off
+run with the bench in CI (U1) the "5 mVpp" case drove OUT to +374 mV and asserted OUT_HIGH
+against the 371 mV threshold at 1.98 V. Each lead now takes a quarter of ``tone``, and with a
+true 5 mVpp OUT stays within -192 and +154 mV over the 2 s.
