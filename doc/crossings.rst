@@ -300,3 +300,56 @@ extracted, the pseudo-resistor and switch block were schematics. Every row holds
    * - gmin's move of the steady state, worst of 30 (mV)
      - 0.007
      - 0.016
+
+The drawn blocks and the restore at the 85 C crossings
+------------------------------------------------------
+
+Run X3 repeats the two 85 C crossings at low supply on the channel as it is now: the op-amp,
+array, pseudo-resistor and switch block from their extractions, the window detector and the
+restore in the sequencer. It is ``make crossings`` with CROSSINGS set to ss_85C_1v62 and
+ff_85C_1v62 on 2026-12-25 at commit 2471101, with the ``window`` and ``steady`` benches among
+the crossing benches and the channel released at a trough. The steady bench ran its 30
+mismatch samples there. Every row holds at both crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_85C_1v62
+     - ff_85C_1v62
+   * - Tone gain, release at -90 deg (dB)
+     - 33.809
+     - 33.783
+   * - Restores and window assertions in the channel bench
+     - 0
+     - 0
+   * - Pseudo-resistor r0 / r50p / r50n (Tohm)
+     - 7.80 / 2.16 / 21.6
+     - 4.76 / 1.54 / 13.1
+   * - Steady XP from VREF, 30 samples (mV)
+     - 92.0 to 95.7
+     - 76.1 to 81.2
+   * - Steady OUT from VREF, 30 samples (mV)
+     - -4.03 to 2.28
+     - -4.76 to 3.31
+   * - Op-amp gain at steady XP -/+ 100 mV against mid-rail, worst of 30 (dB)
+     - -0.82
+     - -0.38
+   * - Move of the steady state when abstol and gmin fall tenfold, worst of 30 (mV)
+     - 0.015
+     - 0.019
+   * - Window thresholds, upper / lower (mV)
+     - 303.8 / -304.5
+     - 304.1 / -302.3
+   * - Window detector current, OUT at VREF / on a threshold (nA)
+     - 334 / 386
+     - 323 / 367
+   * - Active / power-down current (uA / nA)
+     - 8.39 / 0.25
+     - 8.20 / 2.63
+   * - Noise (uVrms)
+     - 4.08
+     - 4.03
+   * - Settle phase margin (deg)
+     - 76.5
+     - 75.4

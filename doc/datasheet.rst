@@ -1017,7 +1017,7 @@ Every figure in this sheet names the run that made it. All runs were made on 202
        nominal and over five mismatch samples, on commit 48fdab4 (the model's rest points
        from each side's own sweeps)
    * - X3
-     - ``make crossings`` at ss_85C_1v62 and ff_85C_1v62 on commit {x3commit}, with the
+     - ``make crossings`` at ss_85C_1v62 and ff_85C_1v62 on commit 2471101, with the
        four drawn blocks and the ``steady`` bench (Crossings)
    * - U1
      - ``.ci/run`` from a clean clone with an empty HOME at commit 5a4c563: ``signoff run`` of
