@@ -30,15 +30,7 @@ def input_noise_uvrms(currents, cin, f_low=0.5, f_high=500.0):
 
 def read_junctions(path):
     """{name: value} from lines 'name value' written by the noise bench."""
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise ValueError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
-            values[words[0]] = float(words[1])
+    values = dict(operating_point.read_name_values(path))
     for needed in ("cin", "i_xp_fa", "i_xn_fa", "input_uvrms"):
         if needed not in values:
             raise ValueError(f"{path}: no {needed}")

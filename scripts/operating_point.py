@@ -46,8 +46,8 @@ def split_rest_point(log_text):
     return remainder, rest
 
 
-def read_rest_figures(path):
-    """[(name, value)] from lines 'name value' written by the bench."""
+def read_name_values(path):
+    """[(name, value)] from lines 'name value' that a bench wrote with echo."""
     figures = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -57,6 +57,12 @@ def read_rest_figures(path):
             if len(words) != 2:
                 raise ValueError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
             figures.append((words[0], float(words[1])))
+    return figures
+
+
+def read_rest_figures(path):
+    """The rest-point figures of a bench, of which there must be at least one."""
+    figures = read_name_values(path)
     if not figures:
         raise ValueError(f"{path} holds no figure")
     return figures
