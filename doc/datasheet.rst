@@ -199,7 +199,7 @@ bias (IBIAS_WINDOW, 63 nA at tt). In power-down a pfet in series cuts the string
 are off with the bias, and eleven small clamps tie every inner node to a rail, so both
 outputs are low and nothing floats.
 
-.. list-table:: Window detector (``window`` bench, schematic)
+.. list-table:: Window detector (``window`` bench, schematic, run U2)
    :header-rows: 1
 
    * - Figure
@@ -208,29 +208,29 @@ outputs are low and nothing floats.
      - ff
      - Limit
    * - Upper threshold, OUT from VREF (mV)
-     - {wh_tt}
-     - {wh_ss}
-     - {wh_ff}
+     - 338.0
+     - 304.0
+     - 371.6
      - 330 to 470
    * - Lower threshold, OUT from VREF (mV)
-     - {wl_tt}
-     - {wl_ss}
-     - {wl_ff}
+     - -338.7
+     - -305.0
+     - -372.2
      - -470 to -330
    * - VDDA current, OUT at VREF (nA)
-     - {wa_tt}
-     - {wa_ss}
-     - {wa_ff}
+     - 333
+     - 265
+     - 419
      - at most 500
    * - VDDA current, OUT on a threshold (nA)
-     - {wt_tt}
-     - {wt_ss}
-     - {wt_ff}
+     - 383
+     - 302
+     - 476
      - at most 1000
    * - VDDA current in power-down, entered with OUT on a threshold (nA)
-     - {wp_tt}
-     - {wp_ss}
-     - {wp_ff}
+     - 0.0018
+     - 0.00037
+     - 0.163
      - at most 5
 
 The currents are the block's own. The bias's window leg adds 63 nA at tt (48 at ss, 82 at
@@ -322,7 +322,7 @@ of it as an offset afterwards, as after a wake-up.
 Recovery
 ~~~~~~~~
 
-.. list-table:: Restore rows (every corner unless named)
+.. list-table:: Restore rows, every corner unless named (run U2)
    :header-rows: 1
 
    * - Row
@@ -333,53 +333,53 @@ Recovery
    * - ``recovery_time``: +/-10 mV step 10 ms after READY and again 50 ms later, RESTORE low,
        from each step to 1 ms after READY returns (ms)
      - at most 10
-     - {rt_tt}
-     - {rt_ss}
-     - {rt_ff}
+     - 2.16
+     - 2.17
+     - 2.16
    * - ``recovery_settled``: OUT from VREF over that 1 ms (mV)
      - at most 5
-     - {rs_tt}
-     - {rs_ss}
-     - {rs_ff}
+     - 0.19
+     - 0.14
+     - 0.34
    * - ``host_restore_time``: +/-5 mV step inside the window, then one 61 us RESTORE pulse
        starting on a CLK edge or half a period after it (ms)
      - at most 10
-     - {ht_tt}
-     - {ht_ss}
-     - {ht_ff}
+     - 2.07
+     - 2.07
+     - 2.07
    * - ``host_restore_settled`` (mV)
      - at most 5
-     - {hs_tt}
-     - {hs_ss}
-     - {hs_ff}
+     - 0.06
+     - 0.09
+     - 0.19
    * - ``restore_offset``: OUT from VREF 1 ms after READY returns, 30 samples at tt (mV)
      - -8 to 8
-     - {ro_tt}
+     - -1.93 to 1.44
      -
      -
    * - ``no_false_restore_channel``, ``no_false_window_channel``: restores and window
        assertions in the channel bench
      - 0
-     - {nc_tt}
-     - {nc_ss}
-     - {nc_ff}
+     - 0
+     - 0
+     - 0
    * - ``no_false_restore_rwave``: window assertions under R waves of 4 and 5 mV of each sign
        on the common mode
      - 0
-     - {nr_tt}
-     - {nr_ss}
-     - {nr_ff}
+     - 0
+     - 0
+     - 0
    * - ``no_false_restore_tone``: window assertions over 2 s of a 2 and a 5 mVpp 100 Hz
        tone on the common mode, ff_85C_1v98
      - 0
      -
      -
-     - {nt_ff}
+     - 0
    * - ``tone_mean_shift``: OUT's mean from VREF after those 2 s (mV, printed)
      - none
      -
      -
-     - {ts_ff}
+     - -3.8 to 30.0
 
 The runs of seconds (R waves and tones) drive the switch controls from sources with 5 ns
 edges and judge the window detector's outputs, because a co-simulated clock over 2 s would
@@ -446,7 +446,7 @@ A beta multiplier sets I = n UT ln K / R with K = 8 (eight nfet_01v8 units of W4
 one) and R = 8 x 17.1 kohm of res_high_po. At tt the op-amp's leg carries 0.52 uA, so I R =
 71 mV and n = 1.33. The current is proportional to absolute temperature, so the pair's gm and
 the GBW hold over temperature. A second leg (pfet_01v8 W1/L16) feeds the window detector
-about an eighth of that, {bw_tt} nA at tt ({bw_ss} nA at ss, {bw_ff} nA at ff, U2). Start-up is a ratioed
+about an eighth of that, 63 nA at tt (48 nA at ss, 81 nA at ff, U2). Start-up is a ratioed
 detector (a 4x copy of the core NMOS against a 0.1 uA hold-up) that pulls the mirror gate
 while the core is off and EN is high. It draws nothing in power-down.
 
@@ -458,13 +458,13 @@ while the core is off and EN is high. It draws nothing in power-down.
      - ss
      - ff
    * - EN to 90 % of the final current, from power-down
-     - {bs_tt} us
-     - {bs_ss} us
-     - {bs_ff} us
+     - 0.28 us
+     - 0.33 us
+     - 0.25 us
    * - Op-amp leg after VDDA ramps with EN already high
-     - {br_tt} uA
-     - {br_ss} uA
-     - {br_ff} uA
+     - 0.52 uA
+     - 0.40 uA
+     - 0.71 uA
 
 The window detector's leg loads the mirror gate, which made the start-up about 0.05 us
 slower than before it was added.
@@ -479,7 +479,7 @@ corner. The ``psrr`` bench puts the ripple on VDDA alone (VDDD stays clean) and 
 differential gain by the gain from VDDA to OUT at the same frequency. It reads the channel at
 the state a release leaves, like the ``ac`` bench.
 
-.. list-table:: Rejection of VDDA ripple, referred to the input (``psrr`` bench, run U1)
+.. list-table:: Rejection of VDDA ripple, referred to the input (``psrr`` bench, run U2)
    :header-rows: 1
 
    * - Frequency
@@ -488,25 +488,25 @@ the state a release leaves, like the ``ac`` bench.
      - ff
      - Row
    * - 50 Hz
-     - {p50_tt} dB
-     - {p50_ss} dB
-     - {p50_ff} dB
+     - 70.3 dB
+     - 67.7 dB
+     - 72.8 dB
      - at least 60 dB
    * - 500 Hz
-     - {p500_tt} dB
-     - {p500_ss} dB
-     - {p500_ff} dB
+     - 50.3 dB
+     - 47.7 dB
+     - 53.0 dB
      - printed
    * - 1 kHz
-     - {p1k_tt} dB
-     - {p1k_ss} dB
-     - {p1k_ff} dB
+     - 44.3 dB
+     - 41.7 dB
+     - 46.9 dB
      - at least 40 dB
 
 The VDDA ripple that keeps the input-referred term under 1 uVrms follows from the worst
 corner, ss:
 
-.. list-table:: Largest VDDA ripple for 1 uVrms at the input (run U1)
+.. list-table:: Largest VDDA ripple for 1 uVrms at the input (run U2)
    :header-rows: 1
 
    * - Frequency
@@ -514,17 +514,17 @@ corner, ss:
      - ss
      - ff
    * - 50 Hz
-     - {r50_tt} mVrms
-     - {r50_ss} mVrms
-     - {r50_ff} mVrms
+     - 3.259 mVrms
+     - 2.426 mVrms
+     - 4.381 mVrms
    * - 500 Hz
-     - {r500_tt} mVrms
-     - {r500_ss} mVrms
-     - {r500_ff} mVrms
+     - 0.328 mVrms
+     - 0.244 mVrms
+     - 0.444 mVrms
    * - 1 kHz
-     - {r1k_tt} mVrms
-     - {r1k_ss} mVrms
-     - {r1k_ff} mVrms
+     - 0.164 mVrms
+     - 0.122 mVrms
+     - 0.222 mVrms
 
 A supply that keeps its ripple under 2.4 mVrms at 50 Hz and under 0.12 mVrms near 1 kHz
 therefore adds less than 1 uVrms at the input at every corner. VDDD feeds only the switch
@@ -558,7 +558,7 @@ The ``steady`` bench solves that state with the switches open and gmin at 1e-19,
 again with abstol and gmin ten times lower, and prints the state only where it holds within
 0.5 mV:
 
-.. list-table:: Steady state with the switches open
+.. list-table:: Steady state with the switches open (``steady`` bench, run U2, and the model, M4)
    :header-rows: 1
 
    * - Figure
@@ -567,16 +567,16 @@ again with abstol and gmin ten times lower, and prints the state only where it h
      - ff
    * - XP above VREF, nominal (mV)
      - 65.3 (model, M4)
-     - {xp_ss85}
-     - {xp_ff}
+     - 92.0 to 95.7
+     - 76.3 to 81.5
    * - Move when abstol and gmin fall tenfold, 30 samples (mV)
-     - {move_tt}
+     - 0.34 to 4.6, and 628 in one sample that fell back
      -
-     - {move_ff}
+     - 0.021
    * - Op-amp gain at the steady XP -/+ 100 mV against mid-rail, worst of 30 (dB)
      -
-     - {win_ss85}
-     - {win_ff}
+     - -0.74
+     - -0.23
 
 At tt the devices carry femtoamps on XP and XN, and the point moves by more than 0.5 mV in
 every sample, so the bench prints no offset there and ``steady_offset`` and
@@ -585,7 +585,7 @@ from the pseudo-resistor's and the switch's own sweeps, which hold within 0.1 mV
 tolerances fall tenfold: XP rests 65.3 mV above VREF and OUT 0.013 mV from VREF at tt, and
 over five mismatch samples the model's offset spreads from -5.3 to +2.8 mV, mostly from the
 difference of the two pseudo-resistors (M4). The offset after a real release, which a
-transient reaches and gmin does not set, is the ``release_offset`` row: {rel_off} mV over 30
+transient reaches and gmin does not set, is the ``release_offset`` row: -2.02 to 1.52 mV over 30
 samples.
 
 At tt and ss, gmin of 1e-15 puts about 2 fA on XP and XN, more than the devices' own 0.04 to
@@ -600,15 +600,15 @@ gain at 100 Hz was 0.0019 dB below the held figure (B1), so the held rows read t
 channel. Each bench fails on a transient fallback of the operating point that its rows read.
 
 With the switches' junctions reverse-biased, the 50 Hz common mode is no longer rectified at
-85 C: with the release at -90, -45 and 0 deg of the common mode the tone gain is {fr_worst} dB
-at worst (ff, -90 deg), and {fr_ttss} dB or more at tt and ss. Under that common mode the
+85 C: with the release at -90, -45 and 0 deg of the common mode the tone gain is 33.774 dB
+at worst (ff, -90 deg), and 33.879 dB or more at tt and ss. Under that common mode the
 pseudo-resistor's own p+ on XP, in its n-well on VREF, rectifies at 85 C. Over an 8.5 s
 synthetic ECG at ff the review of the drawn DC path saw it hold XP 25 to 30 mV below VREF,
 rising about 1 mV/s, well inside the op-amp's window. No bench here runs that long: over the
 channel bench's 40 ms, XP's mean sits where the release left it, VREF less the common mode at
 that instant, which the bench prints as ``xp_from_vref_mv``. A large tone also shifts OUT's mean at 85 C, through the pseudo-resistor on XN: after
-2 s of a 100 Hz tone the mean is {shift2} mV from VREF with 2 mVpp at the input and
-{shift5} mV with 5 mVpp (``tone_mean_shift``). That shift has not settled at 2 s, and its
+2 s of a 100 Hz tone the mean is -3.8 mV from VREF with 2 mVpp at the input and
+30.0 mV with 5 mVpp (``tone_mean_shift``). That shift has not settled at 2 s, and its
 settled value is in the pending list (``settled_tone_shift``).
 
 The array is a 14 x 20 grid of cap_mim_m3_1 units of 14 x 14 um: a ring of 64 dummies, a
@@ -745,19 +745,19 @@ synchroniser, so their release is bounded to one clock period and their removal 
 timed. Synthesis keeps the RTL's state codes, so the return of unused codes to OFF is in the
 gates.
 
-.. list-table:: Sequencer through the flow (run U1)
+.. list-table:: Sequencer through the flow (run U2)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Worst setup slack, slow corner
-     - {setup} ns
+     - 24409.9 ns
    * - Worst hold slack, fast corner
-     - {hold} ns
+     - 0.159 ns
    * - Detailed-route violations
      - 0
    * - Cells after synthesis
-     - {cells}
+     - 203 (1965.6 um2), 35 of them flops
    * - Die and core
      - 80 x 80 um, core 10 to 70 um
 
@@ -771,7 +771,7 @@ leakage from the same library's inv_1 table, and the sum is divided by the libra
 The clock's switching is not included: CLK is held low, so a running CLK adds its dynamic
 power on top of these figures.
 
-.. list-table:: Power-down current of the macro (run U1)
+.. list-table:: Power-down current of the macro (run U2)
    :header-rows: 1
 
    * - Supply
@@ -779,19 +779,19 @@ power on top of these figures.
      - Figure
    * - VDDA, analog blocks (``powerdown_current``, limit 100 nA)
      - extracted core, ngspice
-     - {pd_tt} nA at tt, {pd_ss} nA at ss, {pd_ff} nA at ff
+     - 0.015 nA at tt, 0.00059 nA at ss, 2.674 nA at ff
    * - VDDD, sequencer and seven drivers, tt 25 C Liberty
      - routed sequencer, OpenSTA
-     - {l_tt25} nA
+     - 0.618 nA
    * - VDDD, tt 100 C Liberty
      - routed sequencer, OpenSTA
-     - {l_tt100} nA
+     - 182.4 nA
    * - VDDD, ss 100 C Liberty
      - routed sequencer, OpenSTA
-     - {l_ss100} nA
+     - 882.5 nA
    * - VDDD, ff 100 C Liberty
      - routed sequencer, OpenSTA
-     - {l_ff100} nA
+     - 1389 nA
 
 The 100 nA row of the specification covers VDDA alone. The hd libraries leak about 300 times
 more at 100 C than at 25 C, so in a hot part the sequencer's VDDD leakage is well above the
@@ -803,7 +803,7 @@ in every state, and covers the restore: both triggers at their boundaries (one a
 samples outside, 31 and 32 cycles inside to leave HOLDING, 511 and 512 to re-arm), host
 edges during every state, RESTORE held high, a chattering OUT_HIGH, and the shortest RESTORE
 pulse stepped across the CLK period in sixteenths with every event order where an edge
-coincides. It read zero failures in U1.
+coincides. It read zero failures in U2.
 
 The Icarus reset test runs two copies of the sequencer whose flops start unknown. EN falls
 100 ns in, from high in one copy and from unknown in the other. The outputs are sampled 1 us
@@ -812,7 +812,7 @@ wake-up and a restore, and every output bit that reads x or z at a sample counts
 rise in both copies, and both must show a restore. A flop that lost its asynchronous clear
 stays unknown until the first CLK edge, so the first sample catches it. Icarus takes an
 unknown input in an ``if`` as false, so the test shows that EN clears every flop, not how
-the logic treats an unknown RESTORE. It read zero unknown outputs in U1.
+the logic treats an unknown RESTORE. It read zero unknown outputs in U2.
 
 Model
 -----
@@ -829,11 +829,15 @@ gain at 100 Hz and compares. Its parts:
   run a terminal. It carries the 0.84 pF between XP and XN.
 * The leaks from XP to VREF and from XN to OUT (pseudo-resistor plus open switch): current
   against voltage over +/-0.6 V, their small-signal conductance and capacitance at 0 V, and
-  sweeps near 0 V with gmin at 1e-19 in 1 mV steps, from which the model solves where each
-  node rests once the switches open: the voltage at which the pseudo-resistor returns the
-  open switch's leakage (Pseudo-resistors, switches and array). Where that leakage lies
-  within ten times the sweeps' scatter, or ngspice fell back on a transient operating point,
-  the rest point is reported as not resolved and the leaks are taken at 0 V.
+  sweeps near 0 V with gmin at 1e-19 in 1 mV steps, each side from its own pseudo-resistor
+  and switch instance, from which the model solves where each node rests once the switches
+  open: the voltage at which the pseudo-resistor returns the open switch's leakage
+  (Pseudo-resistors, switches and array). The sweeps are repeated with abstol and gmin ten
+  times lower, and a rest point is kept only where the two agree within 0.5 mV. Where they
+  do not, where that leakage lies within ten times the sweeps' scatter, or where ngspice fell
+  back on a transient operating point, the rest point is reported as not resolved and the
+  leaks are taken at 0 V. At ss, -20 C most sweep points fall back, so it is not resolved
+  there.
 
 The passband is the solution of the node equations of XP, XN and OUT with
 OUT = A (XP - XN) + Acm (XP + XN) / 2 and the op-amp's input admittance on XP and XN. With an
@@ -851,7 +855,12 @@ referred to the input as i / (2 pi f Cin), and both leads' 4kT Re(Z). A leak's c
 is 4kTG of its conductance at rest plus 4q|I| of the switch's leakage there (2qI from the
 switch and as much again from the pseudo-resistor that returns it). Unlike .noise and the
 noise bench's estimate, this carries the whole conductance of the pseudo-resistors. The
-offset is the op-amp's, since every DC path on XN lands on OUT. CMRR comes from the same
+output offset in the steady state is OUT - VREF = (XP - VREF) - (XN - OUT) - Vos, from both
+rest points and the op-amp's input offset, since every DC path on XP lands on VREF and every
+one on XN on OUT. At tt it is 0.013 mV with no mismatch and -5.3 to +2.8 mV over five
+mismatch samples, mostly from the difference between the two pseudo-resistors (M4). One
+seed draws different devices in the block decks and in the channel, so only the spread can
+be compared with the ``steady`` bench, not each sample. CMRR comes from the same
 node equations with both inputs driven together; neither it nor the bench's nominal figure
 beside it (``channel_cmrr_no_mismatch_db``) carries mismatch. THD integrates the XP and XN
 charge balance in time, with the op-amp's static transfer and the leaks' measured current
@@ -906,11 +915,72 @@ The vddd_powerdown rows are in Sequencer, and each drawn block's own row is in L
    :header: "Row", "Limit", "tt", "ss", "ff", "Source", "Status"
    :widths: 22, 10, 9, 9, 9, 14, 12
 
-{rows_rst}
+   "gain (dB)", "33.5 to 34.5", "33.884", "33.881", "33.874", "extracted core", "met"
+   "noise, .noise (uVrms)", "at most 8", "3.78", "3.66", "4.01", "extracted core", "met"
+   "cmrr, worst of 30 (dB)", "at least 60", "73.2", "", "", "extracted core", "met"
+   "offset, worst of 30 (mV)", "-8 to 8", "-2.03 to 1.34", "", "", "extracted core", "met"
+   "active_current (uA)", "at most 24", "7.48", "", "", "extracted core, bias and window", "met"
+   "powerdown_current (nA)", "at most 100", "0.015", "0.00059", "2.674", "extracted core", "met"
+   "ready_time (ms)", "at most 2", "1.630", "1.630", "1.630", "extracted core, RTL", "met"
+   "ready_settled (mV)", "at most 5", "0.084", "0.027", "0.216", "extracted core, RTL", "met"
+   "disabled_output (mV)", "at most 5", "4.8e-05", "1.3e-06", "0.0092", "extracted core, RTL", "met"
+   "upper_corner (Hz)", "at least 500", "3138", "2334", "4246", "extracted core", "met"
+   "function_typical (dB)", "33.5 to 34.5", "33.886", "", "", "extracted core, RTL", "met"
+   "function (dB)", "33.5 to 34.5", "33.886", "33.886", "33.876", "extracted core, RTL", "met"
+   "amplifier_phase_margin (deg)", "at least 45", "91.2", "91.3", "91.2", "extracted core", "met"
+   "settle_phase_margin (deg)", "at least 45", "76.6", "80.1", "72.6", "extracted core", "met"
+   "bias_startup (us)", "at most 100", "0.28", "0.33", "0.25", "schematic", "met"
+   "model_agreement (dB)", "at most 0.3", "0.00061", "0.014", "0.01", "model, extracted core", "met"
+   "sequencer_bench (failures)", "0", "0", "", "", "RTL, Verilator", "met"
+   "sequencer_reset (unknown outputs)", "0", "0", "", "", "RTL, Icarus", "met"
+   "flow_setup_slack (ns)", "at least 0", "24410", "", "", "routed sequencer, slow", "met"
+   "flow_hold_slack (ns)", "at least 0", "0.159", "", "", "routed sequencer, fast", "met"
+   "flow_violations", "0", "0", "", "", "routed sequencer", "met"
+   "highpass_corner (Hz, stretch)", "at most 1", "0.00054", "0.00034", "0.217", "extracted core", "met; tt and ss are gmin's"
+   "model_thd (%, stretch)", "at most 1", "0.0033", "0.0017", "0.311", "model", "met"
+   "offset_dc_gain, every sample", "0.95 to 1.05", "0.9990 to 1.0009", "", "", "extracted core", "met"
+   "steady_offset, every sample (mV)", "-8 to 8", "", "", "", "extracted core", "pending: unresolved at tt"
+   "steady_window, every sample (dB)", "at least -6", "", "", "-0.23", "extracted core", "met"
+   "steady_window_slow_hot, ss at 85 C, every sample (dB)", "at least -6", "", "-0.74", "", "extracted core", "met"
+   "steady_gmin_move, every sample (mV)", "at most 0.5", "", "", "", "extracted core", "met at ff; pending at tt"
+   "release_offset, every sample (mV)", "-8 to 8", "-2.02 to 1.52", "", "", "extracted core, RTL", "met"
+   "gmin_shift (%)", "at most 5", "", "", "4.07", "extracted core", "met"
+   "function_trough (dB)", "33.5 to 34.5", "", "33.882", "", "extracted core, RTL", "met"
+   "function_release (dB)", "33.5 to 34.5", "33.879", "33.882", "33.774", "extracted core, RTL", "met"
+   "pseudoresistor_zero_bias (Tohm)", "at least 1", "347.6", "499.4", "4.756", "extracted pseudo-resistor", "met"
+   "pseudoresistor_forward (Tohm)", "at least 1", "199.2", "492.7", "1.540", "extracted pseudo-resistor", "met"
+   "pseudoresistor_reverse (Tohm)", "at least 1", "444.3", "499.9", "13.12", "extracted pseudo-resistor", "met"
+   "settle_switch (kohm)", "at most 8", "1.77", "7.34", "1.10", "extracted switch block", "met"
+   "bias_ramp_start (uA)", "at least 0.25", "0.522", "0.396", "0.707", "schematic", "met"
+   "capacitor_ratio_plus", "49.9 to 50.1", "50.020 to 50.020", "50.018 to 50.018", "50.023 to 50.023", "extracted array", "met"
+   "capacitor_ratio_minus", "49.9 to 50.1", "50.016 to 50.016", "50.014 to 50.014", "50.017 to 50.017", "extracted array", "met"
+   "opamp_window_low (dB)", "at least -6", "0.18", "0.28", "0.13", "extracted op-amp", "met"
+   "opamp_window_high (dB)", "at least -6", "-0.26", "-0.54", "-0.16", "extracted op-amp", "met"
+   "opamp_noise_budget (uVrms)", "at most 5.2", "3.45", "3.37", "3.64", "extracted op-amp", "met"
+   "window_upper (mV)", "280 to 400", "338.0", "304.0", "371.6", "schematic window", "met"
+   "window_lower (mV)", "-400 to -280", "-338.7", "-305.0", "-372.2", "schematic window", "met"
+   "window_active_current (nA)", "at most 500", "333", "265", "419", "schematic window", "met"
+   "window_threshold_current (nA)", "at most 1000", "383", "302", "476", "schematic window", "met"
+   "window_powerdown_current (nA)", "at most 5", "0.0018", "0.00037", "0.163", "schematic window", "met"
+   "recovery_time, +/-10 mV, two steps (ms)", "at most 10", "2.16", "2.17", "2.16", "extracted core, RTL", "met"
+   "recovery_settled (mV)", "at most 5", "0.19", "0.14", "0.34", "extracted core, RTL", "met"
+   "host_restore_time, +/-5 mV, two phases (ms)", "at most 10", "2.07", "2.07", "2.07", "extracted core, RTL", "met"
+   "host_restore_settled (mV)", "at most 5", "0.06", "0.09", "0.19", "extracted core, RTL", "met"
+   "host_restore_alone (restores before the pulse)", "0", "0", "0", "0", "extracted core, RTL", "met"
+   "restore_offset, every sample (mV)", "-8 to 8", "-1.93 to 1.44", "", "", "extracted core, RTL", "met"
+   "no_false_restore_channel (READY falls)", "0", "0", "0", "0", "extracted core, RTL", "met"
+   "no_false_window_channel (assertions)", "0", "0", "0", "0", "extracted core, RTL", "met"
+   "no_false_restore_rwave, 4 and 5 mV (assertions)", "0", "0", "0", "0", "extracted core", "met"
+   "no_false_restore_tone, 2 and 5 mVpp for 2 s (assertions)", "0", "", "", "0", "extracted core", "met"
+   "tone_mean_shift, 2 and 5 mVpp after 2 s (mV, printed)", "none", "", "", "-3.8 to 30.0", "extracted core", "printed"
+   "supply_rejection_50 (dB)", "at least 60", "70.3", "67.7", "72.8", "extracted core", "met"
+   "supply_rejection_500 (dB, printed)", "none", "50.3", "47.7", "53.0", "extracted core", "printed"
+   "supply_rejection_1k (dB)", "at least 40", "44.3", "41.7", "46.9", "extracted core", "met"
 
 Every row is met in U2 but two that stand in the pending list: ``steady_offset`` and
 ``steady_gmin_move`` at tt, where ngspice cannot resolve the open-switch steady state (the
-point moves {move_tt} mV over the 30 samples when abstol and gmin fall tenfold). The rest of
+point moves 0.34 to 4.6 mV over the 30 samples when abstol and gmin fall tenfold, and one
+sample's second point fell back on the transient operating point). The rest of
 the pending list is the settled shift of OUT's mean under a large tone at 85 C
 (``settled_tone_shift``), the channel's top cell with the wires of XP and XN
 (``channel_top_cell``), and the later work of the specification, a second channel and a
@@ -938,6 +1008,12 @@ nodes and the op-amp's recovery, and they die out well before READY.
 The whole channel with the 2 mVpp tone, 0.3 V of electrode offset and 200 mVpp of 50 Hz
 common mode. OUT starts from VREF at the release, so it carries the tone's value at that
 instant as an offset, which the high-pass corner removes over minutes at tt.
+
+.. image:: figures/recovery.png
+
+Two +10 mV electrode steps at tt, 50 ms apart (``recovery`` bench, Y3). Each step throws OUT
+about 490 mV off, OUT_HIGH asserts, and two samples later READY falls and the switches close.
+OUT is back at VREF within microseconds of the settle, and READY rises 32 cycles later.
 
 Runs
 ----
@@ -1020,6 +1096,16 @@ Every figure in this sheet names the run that made it. All runs were made on 202
      - ``make crossings`` at ss_85C_1v62 and ff_85C_1v62 on commit 2471101, with the
        four drawn blocks and the ``steady`` bench (Crossings)
    * - U1
-     - ``.ci/run`` from a clean clone with an empty HOME at commit 5a4c563: ``signoff run`` of
+     - ``.ci/run`` from a clean clone with an empty HOME at commit 5a4c563. The channel read
+       SIGNOFF FAIL: the drift bench drove a 10 mVpp tone where its row names 5 mVpp, which
+       asserted OUT_HIGH (Design failures), and the two tt steady-state rows failed as
+       listed. The make loop stops at the first failure, so the four blocks were not run.
+   * - U2
+     - ``.ci/run`` from a clean clone with an empty HOME at commit 3cc67e2: ``signoff run`` of
        ``signoff/zapcap.toml`` and then of the four drawn blocks' configurations on the same
-       clone. {u1verdict}
+       clone, in 19 min 10 s on 8 cores. The channel read SIGNOFF OPEN, with only the two pending steady-state rows at tt failing, and the four blocks read SIGNOFF PASS. Every planted fault was caught. The commits after it change only the
+       documents, the crossings record and the junction estimate's parser, whose output was
+       compared on one noise run.
+   * - Y3
+     - ``scripts/plot_datasheet.py recovery`` on the ``recovery`` bench's run at tt_27C_1v80
+       with +10 mV steps from U2, the figure above

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit work by reviewers who had only the requirements
 and the plan. Each finding below was worked out by hand from the kit's models and fixed in
 the plan before design started. A second reading of the plan later added the last row.
-The status column says what the named run shows today. Runs (T1 to T4, U1, M1 to M4 and
+The status column says what the named run shows today. Runs (T1 to T4, U2, M1 to M4 and
 the others) are those listed at the end of the datasheet, and their letters are never those
 of a review's findings.
 
@@ -277,7 +277,7 @@ and what the named runs show now:
        devices set it, over mismatch.
      - ``steady_offset`` (tt, 30 samples), ``steady_window`` (ff, 30 samples),
        ``steady_window_slow_hot`` (ss at 85 C, 30 samples), ``steady_gmin_move``
-     - Met at ff and at ss at 85 C (U1). At tt the state is not resolved (E1).
+     - Met at ff and at ss at 85 C (U2). At tt the state is not resolved (E1).
    * - D4
      - After a 10 mV electrode-motion step OUT needs minutes to return, and nothing restores
        the channel but EN.
@@ -285,7 +285,7 @@ and what the named runs show now:
      - A restore that recloses the fast-settle switches, on the window detector or on RESTORE
        (review of the restore plan, below).
      - ``recovery_time``, ``recovery_settled``, ``host_restore_*``, ``restore_offset``
-     - Met at every corner (U1): {rec_worst} ms from the step to 1 ms after READY returns.
+     - Met at every corner (U2): 2.17 ms from the step to 1 ms after READY returns.
    * - D5
      - The sequencer's VDDD leakage was a default-probability figure from a report that mixed
        corners.
@@ -302,7 +302,7 @@ and what the named runs show now:
        rejection).
      - ``psrr`` bench, rows ``supply_rejection_50`` and ``supply_rejection_1k`` (and 500 Hz,
        printed)
-     - Met (U1): {psrr50_worst} dB at 50 Hz and {psrr1k_worst} dB at 1 kHz worst, both at ss.
+     - Met (U2): 67.7 dB at 50 Hz and 41.7 dB at 1 kHz worst, both at ss.
    * - D7
      - The datasheet quoted Cin, Cf and Cc with Magic's metal4-over-top-plate term and
        explained the op-amp's gain at 1 kHz by fringe capacitance.
@@ -438,18 +438,18 @@ specification row held in every case. Its findings, and what the named runs show
        at abstol 1e-18 was tried and dropped (Design failures).
      - ``steady`` at tt and ff, 30 samples (``steady_offset``, ``steady_gmin_move``); the
        model's rest points (M4)
-     - Unresolved at tt: the point moves {tt_move} mV (U1), so ``steady_offset`` and
+     - Unresolved at tt: the point moves 0.34 to 4.6 mV, and one sample's second point fell back (U2), so ``steady_offset`` and
        ``steady_gmin_move`` stand in the pending list with the model's resolved figure
        (XP 65.3 mV above VREF, OUT 0.013 mV from VREF, M4). Resolved at ff (at most
-       {ff_move} mV over 30 samples, U1) and at ss at 85 C.
+       0.021 mV over 30 samples, U2) and at ss at 85 C.
    * - E2
      - ``steady_window`` at ss_85C_1v62 existed only as a crossing run on the schematic
        pseudo-resistor and switch.
      - record
      - Row ``steady_window_slow_hot``: ss, 85 C, 1.62 V, 30 samples, in the configuration that
        CI runs. ``steady`` joins the crossing benches.
-     - ``steady_window_slow_hot`` (U1); crossings at the 85 C crossings (X3)
-     - Met: {ss85_window} dB worst of 30 (U1).
+     - ``steady_window_slow_hot`` (U2); crossings at the 85 C crossings (X3)
+     - Met: -0.74 dB worst of 30 (U2).
    * - E3
      - The held benches print XP at VREF by construction and never say where the devices alone
        would put it, or that the tt and ss rows are read at the release state.
@@ -460,7 +460,7 @@ specification row held in every case. Its findings, and what the named runs show
        ``rest_point_fallbacks`` where they do not. The results tables say which rows are read
        at the release state.
      - those benches (``rest_*`` figures); ``steady`` for the gain at the rest point
-     - At ff the rest point is printed (78.9 mV, U1). At tt and ss the check pass falls back,
+     - At ff the rest point is printed (78.9 mV, U2). At tt and ss the check pass falls back,
        so no rest figure is printed and the tables cite the model's (M4). At the free point at
        tt the gain moved 0.0019 dB (run B1).
    * - E4
@@ -469,20 +469,20 @@ specification row held in every case. Its findings, and what the named runs show
      - One row beside the VDDA figure in the README and the datasheet, one run label, the
        clock's switching stated as excluded.
      - ``flow`` bench, ``vddd_powerdown_*`` rows
-     - Done with the restore's flops included (U1).
+     - Done with the restore's flops included (U2).
    * - E5
      - The shift of OUT's mean under a tone was listed as a part not built and had no row in CI.
      - record; threatens the restore window
      - The ``drift`` bench runs in CI at ff_85C_1v98 with 2 and 5 mVpp, prints the mean after
        2 s and judges the window detector's outputs.
-     - ``no_false_restore_tone``, ``tone_mean_shift`` (U1)
-     - Met: no window assertion; the mean shifts {shift2} and {shift5} mV after 2 s (U1).
+     - ``no_false_restore_tone``, ``tone_mean_shift`` (U2)
+     - Met: no window assertion; the mean shifts -3.8 and 30.0 mV after 2 s (U2).
    * - E6
      - Nothing but EN restored the channel after a 10 mV step (at least 585 s at tt).
      - blocks practical use
      - The restore (review of the restore plan, below).
-     - ``recovery_time``, ``recovery_settled`` at every corner (U1)
-     - Met: {rec_worst} ms worst from the step to 1 ms after READY returns (U1).
+     - ``recovery_time``, ``recovery_settled`` at every corner (U2)
+     - Met: 2.17 ms worst from the step to 1 ms after READY returns (U2).
    * - E7
      - The model's output offset was the op-amp's alone, and XN's rest point reused XP's sweep.
      - model
@@ -505,7 +505,7 @@ specification row held in every case. Its findings, and what the named runs show
      - record
      - The three benches print XP from VREF and XN from OUT. Item R4 of this review now names
        ``opamp_window_low`` and ``opamp_window_high``, and X2's figures are quoted as X2's.
-     - ``offset``, ``wake``, ``channel`` (U1)
+     - ``offset``, ``wake``, ``channel`` (U2)
      - Done.
    * - E10
      - Under the common mode at 85 C the pseudo-resistor's own junction holds XP 25 to 30 mV
@@ -540,15 +540,15 @@ was issued.
      - The automatic trigger disarms after a restore and re-arms only after 512 cycles inside
        the window (HOLDING in between).
      - sequencer bench; the lead-off rows once built
-     - The re-arming is built and in the sequencer bench (U1). The lead-off detector is not
+     - The re-arming is built and in the sequencer bench (U2). The lead-off detector is not
        built (``lead_off``).
    * - G2
      - VDDA rejection follows the op-amp's loop gain, and 60 dB at 1 kHz would need about
        1 MHz of gain-bandwidth.
      - infeasible row
      - Rows at 60 dB at 50 Hz and 40 dB at 1 kHz, 500 Hz printed; Miller compensation kept.
-     - ``supply_rejection_50``, ``supply_rejection_1k``, ``supply_rejection_500`` (U1)
-     - Met: {psrr1k_worst} dB at 1 kHz worst (ss), {psrr50_worst} dB at 50 Hz worst (U1).
+     - ``supply_rejection_50``, ``supply_rejection_1k``, ``supply_rejection_500`` (U2)
+     - Met: 41.7 dB at 1 kHz worst (ss), 67.7 dB at 50 Hz worst (U2).
    * - G3
      - Either restore trigger could be dead with both rows met, and a pulse shorter than a
        clock period can be lost.
@@ -557,13 +557,13 @@ was issued.
        window, with the shortest pulse at two CLK phases; a held RESTORE defined.
      - ``recovery_*``, ``host_restore_*`` with ``host_restore_alone``; sequencer bench at 16
        phases
-     - Met (U1).
+     - Met (U2).
    * - G4
      - A 2 s case with the sequencer co-simulated could take most of CI.
      - CI time
      - Runs of seconds go without the sequencer and judge the window detector's outputs.
      - ``drift``, ``rwave``
-     - CI took {ci_time} on 8 cores, longest single run {longest} (U1).
+     - CI took 19 min 10 s on 8 cores, longest single run the recovery bench at ff_85C_1v98 with a step of 0.01 V, 210 s (U2).
    * - G5
      - Crosstalk between two schematic channels can't fail, and the gain match of identical
        subcircuits reads 0.000 dB.
@@ -609,62 +609,62 @@ plan, by hand arithmetic from the kit's model files. Its findings:
      - The no-false-restore cases ran where the window is widest and with a 4 mV R wave.
      - check that can't fail
      - R waves of 4 and 5 mV of each sign at every corner, 1.62 V included.
-     - ``no_false_restore_rwave`` (U1)
+     - ``no_false_restore_rwave`` (U2)
      - Met.
    * - H4
      - A pfet_01v8 pair has no headroom at the lower tap at ss, -20 C, 1.62 V, and an nfet
        pair under a pfet_01v8 mirror is in triode at the upper tap.
      - removes margin
      - pfet_01v8_lvt pair for the lower comparator, pfet_01v8_lvt loads for the upper.
-     - ``window_upper``, ``window_lower`` at ss (U1)
+     - ``window_upper``, ``window_lower`` at ss (U2)
      - Met: both trip within 1.5 mV of their taps at ss with full swing.
    * - H5
      - A plain inverter after a comparator draws tens of microamps while OUT sits on a
        threshold.
      - removes margin
      - Current-starved inverters.
-     - ``window_threshold_current`` (U1)
-     - Met: {wt_worst} nA worst.
+     - ``window_threshold_current`` (U2)
+     - Met: 476 nA worst.
    * - H6
      - A comparator node left floating in power-down, with OUT on a threshold, could hold an
        inverter mid-supply.
      - blocks a row
      - Every inner node clamped to a rail in power-down; outputs forced low through the
        clamps.
-     - ``window_powerdown_current``, entered with OUT on a threshold (U1)
-     - Met: {wp_worst} nA at ff.
+     - ``window_powerdown_current``, entered with OUT on a threshold (U2)
+     - Met: 0.163 nA at ff.
    * - H7
      - Saturating 5 and 9-bit counters never reach 32 and 512, or fire one early.
      - blocks a row
      - The outside count is two samples and the re-arm count 512, each compared before it
        steps and checked on both sides of its boundary.
      - sequencer bench
-     - Met (U1).
+     - Met (U2).
    * - H8
      - A second step within the re-arm time is never restored, and READY stays high.
      - record
      - HOLDING: READY low while OUT is outside and the trigger is disarmed.
      - sequencer bench
-     - Met (U1).
+     - Met (U2).
    * - H9
      - A host edge during WAIT or RESTORE_WAIT is lost, and a host edge and the automatic
        trigger in one cycle leave the arming undefined.
      - minor
      - Such an edge is kept and restores in place of READY. The host request wins and re-arms.
      - sequencer bench
-     - Met (U1).
+     - Met (U2).
    * - H10
      - Each release stores the common mode of that instant, which the recovery row without
        mismatch can't see.
      - removes margin
      - The ``restore_offset`` row runs over 30 samples with the 50 Hz common mode and the
        electrode offsets present.
-     - ``restore_offset`` (U1)
-     - Met: {ro} mV (U1).
+     - ``restore_offset`` (U2)
+     - Met: -1.93 to 1.44 mV (U2).
    * - H11
      - A logic bench that drives inputs on clock edges tests one phase of RESTORE.
      - check that can't fail
      - The Verilator bench steps the shortest pulse across the CLK period in sixteenths, with
        every event order where an edge coincides.
      - sequencer bench
-     - Met (U1).
+     - Met (U2).
