@@ -170,7 +170,8 @@ Restore
 
 The pseudo-resistors put the high-pass corner at millihertz or below except at 85 C, so an
 electrode-motion step would leave OUT far from VREF for minutes. After a 10 mV step at tt,
-OUT sits near 500 mV from VREF and needs at least ten minutes to come back within 5 mV. A
+OUT sits near 500 mV from VREF and needs at least ten minutes to come back within 5 mV
+(review of the drawn DC path, E6). A
 restore recloses S+ and S- for a short SETTLE and WAIT, exactly as at wake-up but without
 BIAS, so the op-amp follows VREF again and its offset is stored again on Cin-. It starts in
 two ways: on its own, when OUT stays outside a window around VREF, and on a request from the
@@ -185,17 +186,18 @@ Window detector
 1.8 V, +/-304 mV at 1.62 V and +/-371 mV at 1.98 V. A 5 mV R wave on the 50 Hz residue
 reaches about 250 mV at OUT and stays inside. A 10 mV electrode step moves OUT by about
 490 mV. At tt and ss OUT then stays there for seconds, but at 85 C the pseudo-resistor on
-XN conducts hard in one direction, and a -10 mV step can pull OUT back to about -140 mV
-within a millisecond, where it sits inside any window that passes the R wave. The window is
-set narrow enough that such an excursion stays outside for more than two clock periods
-(about 110 us at ff_85C_1v98), and the sequencer acts on two samples.
+XN conducts hard in one direction, and a -10 mV step can pull OUT back to about -275 mV
+within a millisecond and to -140 mV within 10 ms, where it sits inside any window that passes
+the R wave. The window is set narrow enough that such an excursion stays outside for more
+than two clock periods (about 110 us at ff_85C_1v98, read on the waveform of the run that
+missed it, Design failures), and the sequencer acts on two samples.
 
 The upper comparator has an nfet_01v8 pair (W4/L1) under pfet_01v8_lvt loads, and the lower
 one a pfet_01v8_lvt pair in its own well under nfet loads, so that both keep their headroom
 at ss, -20 C and 1.62 V. Each is followed by current-starved inverters (sources of W1/L16),
 so a slow OUT that sits on a threshold costs tens of nanoamps and not the tens of microamps
 of a plain inverter. The tails copy about 31 nA each from a second mirror output of the
-bias (IBIAS_WINDOW, 63 nA at tt). In power-down a pfet in series cuts the string, the tails
+bias (IBIAS_WINDOW, Bias). In power-down a pfet in series cuts the string, the tails
 are off with the bias, and eleven small clamps tie every inner node to a rail, so both
 outputs are low and nothing floats.
 
@@ -565,8 +567,8 @@ again with abstol and gmin ten times lower, and prints the state only where it h
      - tt
      - ss at 85 C, 1.62 V
      - ff
-   * - XP above VREF, nominal (mV)
-     - 65.3 (model, M4)
+   * - XP above VREF, 30 samples (mV)
+     - 65.3, nominal (model, M4)
      - 92.0 to 95.7
      - 76.3 to 81.5
    * - Move when abstol and gmin fall tenfold, 30 samples (mV)
@@ -589,12 +591,13 @@ transient reaches and gmin does not set, is the ``release_offset`` row: -2.02 to
 samples.
 
 At tt and ss, gmin of 1e-15 puts about 2 fA on XP and XN, more than the devices' own 0.04 to
-0.32 fA. The ``ac``, ``noise``, ``cmrr``, ``psrr`` and ``stability`` benches therefore hold XP
+0.32 fA (T4). The ``ac``, ``noise``, ``cmrr``, ``psrr`` and ``stability`` benches therefore hold XP
 on VREF and XN on OUT there, the state that the circuit has at the release, and print that
 they did (``held_at_release``). Their tt and ss figures are read at that state, which holds
-for hours after a release or a restore (the held nodes move about 1.75 mV in 30 s at tt).
+for hours after a release or a restore (the review of the drawn DC path saw the held nodes
+move 1.75 mV in 30 s at tt).
 Each of these benches also solves the devices' own rest point with the hold open and prints
-it where it holds within 0.5 mV. It does at ff (78.9 mV), where the hold lets go anyway, and
+it where it holds within 0.5 mV. It does at ff (78.9 mV, U2), where the hold lets go anyway, and
 not at tt and ss, where the check falls back or moves by more. At the free point at tt the
 gain at 100 Hz was 0.0019 dB below the held figure (B1), so the held rows read the same
 channel. Each bench fails on a transient fallback of the operating point that its rows read.
