@@ -213,12 +213,12 @@ outputs are low and nothing floats.
      - 338.0
      - 304.0
      - 371.6
-     - 330 to 470
+     - 280 to 400
    * - Lower threshold, OUT from VREF (mV)
      - -338.7
      - -305.0
      - -372.2
-     - -470 to -330
+     - -400 to -280
    * - VDDA current, OUT at VREF (nA)
      - 333
      - 265
@@ -235,8 +235,10 @@ outputs are low and nothing floats.
      - 0.163
      - at most 5
 
-The currents are the block's own. The bias's window leg adds 63 nA at tt (48 at ss, 82 at
-ff), and both count in the channel's ``active_current`` and ``powerdown_current`` rows.
+The currents are the block's own. The bias's window leg (Bias) comes on top, and both count
+in the channel's ``active_current`` and ``powerdown_current`` rows. The thresholds' limits
+come from the largest signal (about 250 mV at 1.62 V) and from the brief excursion of a
+-10 mV step at 85 C (about 430 mV).
 The comparators have no designed hysteresis. The 3 to 4 mV between the rising and falling
 trip points in the bench is their delay at the bench's 0.25 mV/us ramp, and a slow crossing
 trips within 1.5 mV of its tap. A noisy OUT that rests on a threshold can therefore make an
