@@ -1090,6 +1090,9 @@ Every figure in this sheet names the run that made it. All runs were made on 202
    * - S9
      - ``signoff sim`` of a scratch copy of the ``ac`` bench at tt_27C_1v80 on commit cf6fcad
        with the forced rest-point search added (Design failures)
+   * - S10
+     - ``signoff run signoff/zapcap.toml`` in the work tree at commit 0cb4c1f, with the window at
+       VREF +/- 0.222 VDDA and a 32-cycle outside count (Design failures)
    * - B1
      - ``signoff sim`` of the ``ac`` bench at tt_27C_1v80 on commit 4e875a9, with the rest
        point solved at gmin 1e-19 and the 100 Hz gain read there

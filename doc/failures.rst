@@ -251,7 +251,7 @@ Second -10 mV step at ff missed by the window
 ---------------------------------------------
 With the window at VREF +/- 0.222 VDDA (+/-440 mV at 1.98 V) and a 32-cycle count, the
 recovery run at ff_85C_1v98 restored the first -10 mV step but not the second, 50 ms later
-(sign-off run before commit ab49385). At that instant the 50 Hz common mode had the
+(run S10). At that instant the 50 Hz common mode had the
 opposite phase, and the pseudo-resistor on XN conducted hard enough to pull OUT from a peak
 of -428 mV back to -275 mV within 0.7 ms and to -141 mV after 10 ms. OUT never crossed
 -440 mV, and it then sat inside the window with a 141 mV offset. The window is now VREF +/-
