@@ -1114,6 +1114,10 @@ Every figure in this sheet names the run that made it. All runs were made on 202
        clone, in 19 min 10 s on 8 cores. The channel read SIGNOFF OPEN, with only the two pending steady-state rows at tt failing, and the four blocks read SIGNOFF PASS. Every planted fault was caught. The commits after it change only the
        documents, the crossings record and the junction estimate's parser, whose output was
        compared on one noise run.
+   * - U3
+     - ``.ci/run`` from a clean clone with an empty HOME at commit c1b58d0, after the parser
+       change and the documents: the same verdicts as U2 and every figure of the channel's
+       table equal to U2's, in 20 min 0 s on 8 cores
    * - Y3
      - ``scripts/plot_datasheet.py recovery`` on the ``recovery`` bench's run at tt_27C_1v80
        with +10 mV steps from U2, the figure above
