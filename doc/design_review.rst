@@ -563,7 +563,7 @@ was issued.
      - CI time
      - Runs of seconds go without the sequencer and judge the window detector's outputs.
      - ``drift``, ``rwave``
-     - CI took 19 min 10 s on 8 cores, longest single run the recovery bench at ff_85C_1v98 with a step of 0.01 V, 210 s (U2).
+     - CI took 19 min 10 s on 8 cores, longest single run the model bench at ss_m20C_1v62, about 400 s, whose block sweeps fall back point by point at -20 C (U2).
    * - G5
      - Crosstalk between two schematic channels can't fail, and the gain match of identical
        subcircuits reads 0.000 dB.

@@ -95,7 +95,7 @@ crossings in X3). What is still open, and why, is listed in `signoff/pending`, w
 prints: the two steady-state rows at tt, the settled shift of OUT's mean under a large tone
 at 85 C, the channel's top cell, and the specification's later work (a second channel and a
 lead-off detector). In U2 `.ci/run` took 19 min 10 s on 8 cores from a clean clone with an
-empty HOME. The longest single run was the recovery bench at ff_85C_1v98 with a step of 0.01 V, 210 s.
+empty HOME. The longest single run was the model bench at ss_m20C_1v62, about 400 s, whose block sweeps fall back point by point at -20 C.
 
 ## Using it
 
