@@ -459,7 +459,7 @@ specification row held in every case. Its findings, and what the named runs show
        gmin and reltol ten times lower. The figures are printed where both converge, and
        ``rest_point_fallbacks`` where they do not. The results tables say which rows are read
        at the release state.
-     - those benches (``rest_*`` figures); ``steady`` for the gain at the rest point
+     - those benches (``rest_*`` figures); the ``ac`` bench also prints the gain there
      - At ff the rest point is printed (78.9 mV, U2). At tt and ss the check pass falls back,
        so no rest figure is printed and the tables cite the model's (M4). At the free point at
        tt the gain moved 0.0019 dB (run B1).
