@@ -11,6 +11,12 @@ and raises READY 1.63 ms after EN. A window detector on OUT and a RESTORE pin le
 sequencer restore the channel after an electrode-motion step, in about 2 ms and without EN
 (Restore).
 
+Operating conditions rule out a sampling capacitor that is discharged to VSS before each
+sample. Such a capacitor pulls OUT well below XN at every sample, which forward-biases the
+p+ diffusion of PR- on XN against its n-well on OUT, and OUT's level then walks away from
+VREF with every sample, fastest at 85 C. No bench here samples OUT that way, and every one
+holds a fixed 2 pF on OUT.
+
 Every channel bench simulates the op-amp, the array, the pseudo-resistors and the switch
 block from their Magic extractions, and the bias, the window detector and the seven
 switch-driver inverters from their schematics with junction areas and estimated wire loads.
@@ -44,7 +50,7 @@ Ports
      - electrode leads, AC-coupled, up to +/-300 mV of electrode offset
    * - OUT
      - output
-     - signal about VREF into 2 pF
+     - signal about VREF into 2 pF (Operating conditions)
    * - CLK
      - input
      - 32.768 kHz
@@ -84,7 +90,8 @@ Operating conditions
    * - Common mode on both leads
      - 200 mVpp at 50 Hz
    * - Load on OUT
-     - 2 pF
+     - 2 pF, either connected throughout or a sampling capacitor precharged to VREF between
+       samples
    * - CLK
      - 32.768 kHz
 

@@ -668,3 +668,27 @@ plan, by hand arithmetic from the kit's model files. Its findings:
        every event order where an edge coincides.
      - sequencer bench
      - Met (U2).
+
+Found after the restore
+-----------------------
+
+One gap in the documents was found after the restore landed, by a bench outside the
+project's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run that covers it
+     - Status
+   * - J1
+     - An ADC capacitor discharged to VSS before each sample forward-biases PR-'s junction on
+       XN, and OUT walks from VREF.
+     - record
+     - Load on OUT stated (datasheet, Operating conditions).
+     - none, every bench holds 2 pF
+     - Documented, not simulated here.
